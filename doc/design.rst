@@ -1,0 +1,126 @@
+redbiquad design notes
+======================
+
+Filter
+------
+
+The filter is a loop of two parasitic-insensitive switched-capacitor integrators. Phase 1 is the high half of the
+clock and phase 2 the low half. Integrator A (op-amp A, output v1) takes its charge in phase 2 and integrator B
+(op-amp B, output vout) in phase 1, so vout holds still through phase 2, which is where the next stage and our own
+benches sample it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Units
+     - Sampled (phase, plates)
+     - Dumped into
+     - Role
+   * - Cin
+     - 5
+     - phase 1, vin and vcm
+     - A in phase 2
+     - non-inverting input
+   * - Cfb
+     - 5
+     - phase 1, both plates at vcm
+     - A in phase 2, from vout
+     - inverting feedback
+   * - CQ
+     - 7
+     - phase 1, both plates at vcm
+     - A in phase 2, from v1
+     - damping
+   * - C3
+     - 5
+     - phase 2, v1 and vcm
+     - B in phase 1
+     - non-inverting coupling
+   * - CintA, CintB
+     - 105 each
+     - 
+     - 
+     - integrating
+
+One unit is a 6.92 um square cap_mim_m3_1 cell, about 100 fF. With a = Cin/CintA, f = Cfb/CintA, q = CQ/CintA and
+c = C3/CintB, the update in each period is
+
+.. math::
+
+   v_1[n+\tfrac12](1+q) = v_1[n-\tfrac12] + a\,v_{in}[n] - f\,v_{out}[n], \qquad
+   v_{out}[n+1] = v_{out}[n] + c\,v_1[n+\tfrac12]
+
+which gives
+
+.. math::
+
+   H(z) = \frac{c\,a\,z}{(1+q)z^2 + (c f - 2 - q)z + 1}
+
+with a DC gain of Cin/Cfb = 1. With 5, 7 and 105 units the -3 dB corner is 250.8 Hz at 32.768 kHz and 1 kHz is
+attenuated by 24.4 dB (ideal capacitor ratios, infinite op-amp gain). The output sample held in phase 2 of period
+n+1 answers the input sampled at the end of phase 1 of period n, so the fixed latency is one clock period. Against a
+bilinear Butterworth with that latency the ideal loop differs by 1.42% of a step at most, which is the floor of the
+``function`` rows (limit 3%).
+
+Bottom plates (metal3) face the driven side of every switched capacitor and the op-amp output of each integrating
+capacitor, and the summing-node switches open on the early phases (ph1, ph2) before the input-side switches
+(ph1d, ph2d).
+
+Calibration
+-----------
+
+While run is low the phase generator stops, and clear switches hold both plates of every sampling capacitor at vcm.
+The op-amp under test has its inverting input on vcm (cm), and the other one sits in unity gain (fb), which also
+discharges its integrating capacitor. The search runs MSB first, 18 periods a bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period of a bit
+     - fb
+     - cm
+     - rnd
+     - latch_clk
+     - Notes
+   * - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - unity-gain reset, trial code applied on its first edge
+   * - 1 to 16
+     - 0
+     - 1
+     - 1
+     - 0
+     - open loop
+   * - 17
+     - 0
+     - 1
+     - 1
+     - 1
+     - still open loop, the latch fires on its first edge
+   * - next bit's 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - the decision is registered on its first edge
+
+We keep the op-amp open loop through the latch period because closing fb on the edge that fires the latch would
+pull the compared voltage towards vcm in tens of ns, a race that no bench can see with co-simulated logic. A higher
+code lowers the op-amp output, so a latch answer of 1 (output above vcm) keeps the bit. The rounding unit adds half
+a step in the other direction during every test, so the search ends on the nearest code rather than the one below
+the crossing. After bit 0 one hold period in unity gain at the final code follows, and the bench reads the residual
+offset over its last quarter. Op-amp A takes periods 1 to 109 after the synchroniser's start period, B takes 110 to
+218, and run rises with done on period 219.
+
+Wire loads
+----------
+
+Schematics carry estimated wire capacitance to vss, named cw_NET, until the core is drawn. The rule is 0.1 fF per um
+of estimated route: a net inside a block gets 1 fF, a net between neighbouring blocks 5 fF (summing nodes, the
+switch nodes of each sampling capacitor, the latch input), and a net that runs across the core 20 fF (the phase and
+clear lines, vcm, vbn and the op-amp outputs). Each cap_mim_m3_1 carries 1% of its value from its bottom plate to
+vss for the metal3 plate's own parasitic.

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while building redbiquad, with its cause and fix. Runs are schematic simulations unless a note
+says otherwise.
+
+Op-amp and trim DAC
+-------------------
+
+Output stuck at a rail in the first run
+   inp drove the diode side of the mirror, which is the inverting input through M6. The gates were swapped, so inn
+   is on M1 (diode side) and inp on M2.
+
+vbn left unconnected in the first rb_bias
+   The diode joined the two ports with nothing between them. A 49 kOhm res_high_po now runs from iref to vbn and
+   filters the line with the gates it feeds.
+
+Phase margin 54.2 deg at ff_hot with I6 = 500 nA
+   The kit's pfet reaches only about 17.5/V of gm/Id here (n near 2.2, not the 1.43 of the nfet), so 500 nA gave
+   gm6 = 6.5 gm1. I6 was raised to 750 nA (70 bias units), which holds gm6 at ten times gm1 as the procedure asks.
+   Each op-amp now draws 882 nA at tt against the planned 600 nA.
+
+Phase margin 49 deg at the first cut
+   An 80 um2 mirror put its pole near 350 kHz. The mirror was cut to 20 um2 (W=10 L=2).
+
+Phase margin 60 deg with a 100 um2 input pair
+   The pair's gate charge on the tail node carries the signal through the mirror pole. A 49 um2 pair (W=14 L=3.5)
+   gained 3.3 deg and still gives about 1.5 mV untrimmed offset sigma.
+
+Right-half-plane zero at ff_hot with Rz = 1/gm6
+   At ff_hot the resistor is 15% low and gm6 10% low. Rz is 91 kOhm (1.2/gm6 at tt).
+
+Singular operating point in opamp_ac
+   The node between the integrating capacitor and the summing-node capacitor had no DC path. The bench gives it
+   1 TOhm to vcm.
+
+DAC sweep lost its vectors
+   Each op in a control loop opens a new plot. The sweep keeps its results in the const plot.
+
+Switches and phases
+-------------------
+
+Switch on-resistance of 0.2 to 2 MOhm at ss, 1.62 V, 0 C
+   With nfet_01v8 and pfet_01v8 both devices are below threshold at vcm. The switch NMOS is nfet_01v8_lvt.
+
+pfet_01v8 switch leaking about 5 nA at ff_hot with L=0.15
+   L=0.25 in the switch and in every logic gate brings it to 0.4 pA.
+
+Switch leakage 9.2 pA to ground at ff_hot (open)
+   LVT leakage grows with width, so the on-resistance target (61 kOhm at ss_cold) and a few pA of leakage cannot both
+   be met with these devices. The on-resistance was kept. The 9.2 pA flows only with a rail on one side of the
+   switch; across a 0.5 V signal swing it is 0.04 pA.
+
+No delay from a starved inverter with long always-on devices
+   Their channel charge acted as a reservoir. Delays are a res_high_po RC into a long-channel receiver.
+
+ph1d to ph2 gap of 9.5 ns, then 0.1 to 0.8 ns
+   The receiver's low threshold made the rising delay short, and then only gate delays separated the phases. The
+   receiver PMOS is three times wider (mid-supply threshold), the resistor is 560 kOhm, and the ph1d/ph2d sense
+   inverters have an L=8 pull-up, which gives 5 to 13 ns.
+
+Runt phase when en falls just after a rising edge
+   Gating the phases directly with en cut ph1 short. en is retimed by a flip-flop on the falling clock edge, and
+   disable is synchronous too.
+
+Latch and logic
+---------------
+
+Latch holding its last answer against 50 mV
+   The SR latch's NAND gates loaded the StrongARM outputs differently with the stored state. Equal inverters now sit
+   between those outputs and a NOR SR latch.
+
+45 mV of latch offset at ss_cold from kickback
+   Kickback into the mux switch on inp, against the stiff vcm on inn, was not common mode. Sampling switches onto
+   equal 50 fF MIM capacitors open before the tail turns on, and the tail is weak (L=4). The offset is now 0.15 to
+   0.45 mV.
+
+Tail node pushed to 4 V through a long tail device
+   An L=16 tail coupled the clock edge onto the tail node. The tail is L=4.
+
+Random 1 mV latch decisions in its bench
+   The default reltol with a 50 ns print step was too coarse near 0.9 V. The latch bench sets reltol=1e-5.
+
+Integration
+-----------
+
+Filter bench over its time budget (over 20 minutes at tt)
+   Every clock edge costs 140 to 180 time points, mostly the phase generator's staggered transitions and the
+   switches' glitches, and the next stage had its own phase generator. The next stage now samples on the filter's
+   own ph1 and dumps on ph2 (rb_biquad exports them), which removes 96 transistors and all switching of the load
+   during calibration.

@@ -1,0 +1,25 @@
+// rb_cal behind one input and one output vector for d_cosim
+module rb_cal_cosim (
+    input  [2:0]  in,
+    output [21:0] out
+);
+
+    rb_cal cal (
+        .clk       (in[2]),
+        .rst_n     (in[1]),
+        .cmp       (in[0]),
+        .trim_a    (out[5:0]),
+        .trim_b    (out[11:6]),
+        .rnd_a     (out[12]),
+        .rnd_b     (out[13]),
+        .fb_a      (out[14]),
+        .cm_a      (out[15]),
+        .fb_b      (out[16]),
+        .cm_b      (out[17]),
+        .sel_b     (out[18]),
+        .latch_clk (out[19]),
+        .run       (out[20]),
+        .done      (out[21])
+    );
+
+endmodule

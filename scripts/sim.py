@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Runs the whole filter (benches/filter.sp) in ngspice at one process corner, supply and temperature."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import step_error
+
+ROOT = Path(__file__).resolve().parents[1]
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLY = (1.62, 1.98)
+TEMPERATURE = (0.0, 70.0)
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+COSIM = ROOT / "build" / "rb_cal_cosim.so"
+SHOWN = ("code_a", "code_b", "vos_a_untrimmed_mv", "vos_b_untrimmed_mv", "vos_a_signed_mv", "vos_b_signed_mv",
+         "cal_periods", "power_uw", "run_excursion_mv")
+
+
+class SimError(Exception):
+    pass
+
+
+def check(corner, vdd, temp):
+    if corner not in PROCESSES:
+        raise SimError(f"unknown corner {corner!r}: use one of {', '.join(PROCESSES)}")
+    if not SUPPLY[0] <= vdd <= SUPPLY[1]:
+        raise SimError(f"VDD={vdd:g} is outside the supply range {SUPPLY[0]:g} to {SUPPLY[1]:g} V")
+    if not TEMPERATURE[0] <= temp <= TEMPERATURE[1]:
+        raise SimError(f"TEMP={temp:g} is outside the temperature range {TEMPERATURE[0]:g} to {TEMPERATURE[1]:g} C")
+
+
+def deck_text(corner, vdd, temp):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit or not (Path(kit) / LIBRARY).is_file():
+        raise SimError(f"the kit's models are not at $PDK_ROOT/{LIBRARY} (PDK_ROOT={kit!r})")
+    if not COSIM.is_file():
+        raise SimError(f"{COSIM.relative_to(ROOT)} is missing: run 'make build' first")
+    bench = (ROOT / "benches" / "filter.sp").read_text().split("\n", 1)[1]
+    bench = bench.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
+    return (f"* redbiquad filter at {corner}, {vdd:g} V, {temp:g} C\n"
+            f'.lib "{Path(kit) / LIBRARY}" {corner}\n.temp {temp:g}\n.param vdd={vdd:g}\n{bench}')
+
+
+def figures(log):
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def plot(table, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = [line.split() for line in table.read_text().split("\n")[1:] if line.strip()]
+    period = [int(row[0]) for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(period, [float(row[3]) for row in rows], color="0.6", linewidth=2, label="ideal 250 Hz Butterworth")
+    axis.plot(period, [float(row[2]) for row in rows], ".", markersize=3, label="vout (transistors)")
+    axis.set_xlabel("clock period after the step")
+    axis.set_ylabel("output step (mV)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
+    args = parser.parse_args(argv)
+    try:
+        check(args.corner, args.vdd, args.temp)
+        folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (folder / "filter.sp").write_text(deck_text(args.corner, args.vdd, args.temp))
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        text = (folder / "run.log").read_text(errors="replace")
+        if done.returncode or re.search(r"(?m)^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text):
+            raise SimError(f"ngspice failed; see {folder / 'run.log'}")
+        values = figures(text)
+        if missing := [name for name in SHOWN if name not in values]:
+            raise SimError(f"the run printed no {', '.join(missing)}; see {folder / 'run.log'}")
+        waves = step_error.read_waves(folder / "filter_wave.txt")
+        inputs, outputs = step_error.sample_periods(waves, step_error.step_time_from_log(folder / "run.log"))
+        error, gain, _ = step_error.step_figures(inputs, outputs)
+        step_error.write_table(folder / "step.txt", inputs, outputs)
+        plot(folder / "step.txt", folder / "step.png", f"redbiquad step response, {args.corner}, {args.vdd:g} V, {args.temp:g} C (schematic)")
+    except (SimError, step_error.MeasureError) as problem:
+        print(f"make sim: {problem}", file=sys.stderr)
+        return 2
+
+    print(f"redbiquad filter, schematic, {args.corner}, {args.vdd:g} V, {args.temp:g} C")
+    print()
+    print("| Op-amp | Trim code | Offset before trim (mV) | Residual after trim (mV) |")
+    print("|---|---|---|---|")
+    for name in ("a", "b"):
+        print(f"| {name.upper()} | {int(values[f'code_{name}'])} | {values[f'vos_{name}_untrimmed_mv']:.3f} | "
+              f"{values[f'vos_{name}_signed_mv']:.3f} |")
+    print()
+    print(f"calibration periods {values['cal_periods']:.1f}, supply power {values['power_uw']:.3f} uW, "
+          f"output excursion after run {values['run_excursion_mv']:.2f} mV")
+    print(f"step error {error:.3f} % of the step, DC gain {gain:.4f} dB")
+    print()
+    print("Step response, every 5th period (mV, referred to the level before the step):")
+    print("| Period | vin | vout | ideal |")
+    print("|---|---|---|---|")
+    for line in (folder / "step.txt").read_text().split("\n")[1:]:
+        words = line.split()
+        if words and int(words[0]) >= -5 and int(words[0]) % 5 == 0:
+            print("| " + " | ".join(words) + " |")
+    print(f"\nPlot: {folder / 'step.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
