@@ -1,6 +1,11 @@
 * redbiquad bench rig: sources with real impedance, the filter, its next stage and the logic
 .include ../circuits/rb_biquad.spice
 
+* Device bypass skips the evaluation of transistors whose terminals did not move, which are most of them once
+* the filter runs (trim DACs, drivers, latch). It cuts the run time by about a third. At tt it moved the offsets
+* before trim by 0.015 mV and the step error by 0.15% of the step against a run without it.
+.option bypass=1
+
 * supply, references and inputs
 vsup vdd 0 pwl(0 0 20u {vdd})
 vcmsrc vcm_src 0 pwl(0 0 20u 0.9)
