@@ -124,3 +124,52 @@ of estimated route: a net inside a block gets 1 fF, a net between neighbouring b
 switch nodes of each sampling capacitor, the latch input), and a net that runs across the core 20 fF (the phase and
 clear lines, vcm, vbn and the op-amp outputs). Each cap_mim_m3_1 carries 1% of its value from its bottom plate to
 vss for the metal3 plate's own parasitic.
+
+Op-amp
+------
+
+The op-amp is sized by the classic two-stage procedure ("Basic Two-stage unbuffered Op-Amp Example", J P Silver,
+Sections 3 and 6) carried into weak inversion, where gm = Id/(n UT). `make sizing` prints every step beside the
+operating point that ngspice gives at the corner asked for. At tt the main numbers are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Reason
+   * - Cc
+     - 1.0 pF
+     - above 0.22 CL for CL = 2.5 pF
+   * - I5
+     - 100 nA
+     - SR Cc with SR = 0.1 V/us (10 bias units of 10 nA)
+   * - gm1
+     - 1.30 uS
+     - 2 pi GB Cc for GB = 215 kHz, at gm/Id = 26/V (IC 0.025), W/L = 14/3.5
+   * - M3, M4
+     - W/L = 10/2
+     - input common mode up to 1.1 V at ss, 1.62 V, 0 C (VSG3 0.964 V)
+   * - M5
+     - W/L = 4 (10 units)
+     - input common mode down to 0.7 V (Vdsat 97 mV)
+   * - gm6, I6
+     - 13.2 uS, 755 nA
+     - ten times gm1; the pfet reaches only 17.5/V of gm/Id (n about 2.2)
+   * - Rz
+     - 91 kOhm
+     - 1.2/gm6, so the zero stays in the left half-plane at ff_hot
+   * - A0
+     - 85.3 dB
+     - A1 = 160, A2 = 114 from the operating point
+
+The kit's pfet is the surprise here. Its subthreshold slope is about 130 mV/decade at 0.1 to 1 uA, so n is about
+2.2 rather than the 1.24 that its nfactor suggests, and the second stage needs 755 nA instead of the planned 500 nA
+to keep gm6 at ten times gm1. With 500 nA the phase margin was 54.2 deg at ff_hot. Each op-amp with its DAC draws
+882 nA at tt.
+
+The trim DAC steers 63 identical units (W/L = 2/9, 18 um2, about 0.19 nA each at tt) between the two mirror nodes,
+bit k being 2^k units. Its bias diode is 20 of the same unit, fed from one vbn unit through a 6:2 pfet mirror, so
+Iu is about iref/500 and every unit sits in the same model bin at every corner. One code step is 2 Iu/gm1, 0.30 mV at
+tt, and the range is about +-9.4 mV. A higher code lowers the output. The rounding unit adds one unit on the other
+side (half a step) during each open-loop test.

@@ -39,8 +39,10 @@ def deck_text(corner, vdd, temp):
         raise SimError(f"the kit's models are not at $PDK_ROOT/{LIBRARY} (PDK_ROOT={kit!r})")
     if not COSIM.is_file():
         raise SimError(f"{COSIM.relative_to(ROOT)} is missing: run 'make build' first")
-    bench = (ROOT / "benches" / "filter.sp").read_text().split("\n", 1)[1]
-    bench = bench.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
+    # The rig goes in whole, because ngspice itself leaves $ROOT in the co-simulation model unexpanded.
+    rig = (ROOT / "benches" / "rig.inc").read_text().replace(".include ../", f".include {ROOT}/")
+    bench = (ROOT / "benches" / "filter.sp").read_text().split("\n", 1)[1].replace(".include rig.inc", rig)
+    bench = bench.replace("$ROOT", str(ROOT))
     return (f"* redbiquad filter at {corner}, {vdd:g} V, {temp:g} C\n"
             f'.lib "{Path(kit) / LIBRARY}" {corner}\n.temp {temp:g}\n.param vdd={vdd:g}\n{bench}')
 

@@ -49,8 +49,11 @@ def read_waves(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: holds no waveform")
     table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # Steps below the printed resolution repeat a time. The last point of each such run is kept.
+    table = table[np.append(steps > 0, True)]
     return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 

@@ -70,26 +70,24 @@ def test_missing_kit_fails(tmp_path):
     assert "no sky130 combined models" in done.stderr
 
 
-def test_garbled_simulator_output_fails(tmp_path):
+def run_with_fake_ngspice(tmp_path, script):
     fake = tmp_path / "bin"
     fake.mkdir()
     ngspice = fake / "ngspice"
-    ngspice.write_text("#!/bin/sh\necho 'v(out) = garbled'\nexit 0\n")
+    ngspice.write_text("#!/bin/sh\n" + script)
     ngspice.chmod(0o755)
     env = dict(os.environ, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}")
-    done = run("--corner", "tt", "--vdd", "1.8", "--temp", "27", "--out", str(tmp_path / "run"), env=env)
+    return run("--corner", "tt", "--vdd", "1.8", "--temp", "27", "--out", str(tmp_path / "run"), env=env)
+
+
+def test_garbled_simulator_output_fails(tmp_path):
+    done = run_with_fake_ngspice(tmp_path, "echo 'v(out) = garbled'\nexit 0\n")
     assert done.returncode != 0
     assert "ngspice gave no" in done.stderr
 
 
 def test_failing_simulator_fails(tmp_path):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    ngspice = fake / "ngspice"
-    ngspice.write_text("#!/bin/sh\nexit 1\n")
-    ngspice.chmod(0o755)
-    env = dict(os.environ, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}")
-    done = run("--corner", "tt", "--vdd", "1.8", "--temp", "27", "--out", str(tmp_path / "run"), env=env)
+    done = run_with_fake_ngspice(tmp_path, "exit 1\n")
     assert done.returncode != 0
     assert "ngspice failed" in done.stderr
 

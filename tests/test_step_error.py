@@ -107,7 +107,14 @@ def test_missing_step_time_fails(tmp_path):
     assert step_error.main([str(tmp_path)]) == 2
 
 
-@pytest.mark.parametrize("damage", ["text", "nan", "header", "column", "short", "still"])
+def test_repeated_time_keeps_the_last_point(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(vout)\n0 1\n1e-6 2\n1e-6 3\n2e-6 4\n")
+    waves = step_error.read_waves(tmp_path / "wave.txt")
+    assert list(waves["time"]) == [0, 1e-6, 2e-6]
+    assert list(waves["v(vout)"]) == [1, 3, 4]
+
+
+@pytest.mark.parametrize("damage", ["text", "nan", "header", "column", "short", "still", "backwards"])
 def test_garbled_waveform_fails(tmp_path, damage):
     waves, step_time = synthetic()
     if damage == "column":
@@ -125,5 +132,7 @@ def test_garbled_waveform_fails(tmp_path, damage):
         lines[500] = " ".join(["nan"] * len(lines[500].split()))
     if damage == "header":
         lines = lines[1:]
+    if damage == "backwards":
+        lines[500], lines[501] = lines[501], lines[500]
     path.write_text("\n".join(lines))
     assert step_error.main([str(tmp_path)]) == 2
