@@ -2,9 +2,11 @@
 .include ../circuits/rb_biquad.spice
 
 * Device bypass skips the evaluation of transistors whose terminals did not move, which are most of them once
-* the filter runs (trim DACs, drivers, latch). It cuts the run time by about a third. At tt it moved the offsets
-* before trim by 0.015 mV and the step error by 0.15% of the step against a run without it.
-.option bypass=1
+* the filter runs (trim DACs, drivers, latch), and cuts the run time by about a third. Gear integration, because
+* at the steps that trtol 7 allows the trapezoidal rule rang from point to point on the 10 kOhm input node
+* (+-8 mV on vin). Against a trapezoidal run without bypass at trtol 1, both together moved the offsets before
+* trim by 0.006 mV and the step error by 0.13% of the step at tt.
+.option bypass=1 method=gear
 
 * supply, references and inputs
 vsup vdd 0 pwl(0 0 20u {vdd})

@@ -9,7 +9,7 @@
 
 .control
 * ngspice drops the truncation-error tolerance from 7 to 1 for the whole circuit when it holds XSPICE devices.
-* The bridges and the co-simulated logic need no such care, and at 1 every clock edge cost four times the steps.
+* The bridges and the co-simulated logic need no such care, and at 1 the filter run took three times as long.
 set xtrtol=7
 save v(vdd) v(rstn) v(vcm) v(xbq.v1) v(trim_a5) v(trim_a4) v(trim_a3) v(trim_a2) v(trim_a1) v(trim_a0)
 run
