@@ -5,7 +5,9 @@
 .param tstep={323.75*period}
 .param tstop={527*period}
 
-.tran 0.5u {tstop}
+* Between clock edges the circuit settles within a few microseconds, so the step may grow to 2 us there,
+* which still leaves points inside the 7 us windows of the offset measurements.
+.tran 0.5u {tstop} 0 2u
 
 .control
 * ngspice drops the truncation-error tolerance from 7 to 1 for the whole circuit when it holds XSPICE devices.
@@ -79,13 +81,18 @@ let power_uw = 1e6*supply_avg
 print power_uw
 
 * output excursion in the first 100 periods after run
-let from = t_run
-let to = t_run + 100*period
-meas tran run_max max out_b from=$&from to=$&to
-meas tran run_min min out_b from=$&from to=$&to
-let high = abs(run_max)
-let low = abs(run_min)
-let run_excursion_mv = 500*(high + low + abs(high - low))
+* vout is read where the step measurement reads it, 100 ns ahead of each rising clock edge, so the switching
+* glitches inside a period are left out.
+let first = floor(t_run/period) + 1
+let run_excursion_mv = 0
+let k = 0
+while k < 100
+  let at = (first + k)*period - 100n
+  meas tran excursion_sample find out_b at=$&at
+  let sample_mv = 1000*abs(excursion_sample)
+  let run_excursion_mv = 0.5*(run_excursion_mv + sample_mv + abs(run_excursion_mv - sample_mv))
+  let k = k + 1
+end
 print run_excursion_mv
 
 * waveform for the step measurement

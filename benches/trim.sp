@@ -5,7 +5,9 @@
 .param tstep=1
 .param tstop={115*period}
 
-.tran 0.5u {tstop}
+* Between clock edges the circuit settles within a few microseconds, so the step may grow to 2 us there,
+* which still leaves points inside the 7 us windows of the offset measurements.
+.tran 0.5u {tstop} 0 2u
 
 .control
 * ngspice drops the truncation-error tolerance from 7 to 1 for the whole circuit when it holds XSPICE devices.

@@ -18,14 +18,14 @@ xm4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail
 * 10 bias units, 100 nA for 0.1 V/us on 1 pF; Vdsat 0.1 V against 0.35 V at ss, 1.62 V, 0 C
-xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=10 mult=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * second stage
 * The kit's pfet reaches only 17.5/V of gm/Id (n = 2.2), so gm6 = 10 gm1 = 13 uS takes 750 nA.
 * W=30 L=2 holds that with 0.2 pF of gate on y; 500 nA left 54 deg at ff_hot.
 xm6 out y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 70 bias units, 755 nA at Vds 0.9 V; Vdsat 0.1 V
-xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=70 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=70 mult=70 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * compensation
 * Cc 1.0 pF, above 0.22 CL; bottom plate (c1) on the resistor side

@@ -173,3 +173,8 @@ bit k being 2^k units. Its bias diode is 20 of the same unit, fed from one vbn u
 Iu is about iref/500 and every unit sits in the same model bin at every corner. One code step is 2 Iu/gm1, 0.30 mV at
 tt, and the range is about +-9.4 mV. A higher code lowers the output. The rounding unit adds one unit on the other
 side (half a step) during each open-loop test.
+
+In the schematic each group of identical units (a bit, the diode, the mirror halves, the tail and the second-stage
+sink) is one kit device with m and mult set to the number of units. m puts the units in parallel, and mult makes the
+kit draw the mismatch of the whole group, the spread of its summed current. This keeps the filter deck at 376
+transistors instead of 540, which matters for its run time.

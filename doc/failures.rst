@@ -89,3 +89,31 @@ Filter bench over its time budget (over 20 minutes at tt)
    switches' glitches, and the next stage had its own phase generator. The next stage now samples on the filter's
    own ph1 and dumps on ph2 (rb_biquad exports them), which removes 96 transistors and all switching of the load
    during calibration.
+
+Filter bench still over 8 minutes with the shared phases
+   ngspice forces trtol to 1 whenever an XSPICE code model is present, so the d_cosim logic made every step four to
+   seven times shorter than the truncation error needed. The filter and trim decks set ``xtrtol=7`` in their control
+   blocks and the rig sets ``bypass=1``. At tt this moved the untrimmed offsets by under 6 uV and the step error by
+   0.13 points (1.417% to 1.550%).
+
+Step on the input ringing with trapezoidal integration
+   At trtol 7 the trapezoidal rule rang from point to point on the input node behind the source's 10 kOhm
+   (+-8 mV on vin), and the sampled input sat 6.5 mV off. Gear integration removed it but doubled the run time.
+   The rig now damps the trapezoidal rule (``xmu=0.3``), which gives the input samples that Gear gives.
+
+Filter bench over 30 minutes in the sign-off run
+   On the machine that runs CI, none of the eight filter runs that signoff starts together had finished after
+   30 minutes. Three causes were measured on a 40-period deck of the running filter. The 0.5 us step ceiling forced
+   61 points into every period, the trim DACs held 242 of the 540 transistors as separate unit devices, and Gear
+   integration took twice the Newton iterations of the damped trapezoidal rule. The step may now grow to 2 us
+   between clock edges, each group of identical DAC units is one kit device with m and mult, and the rig uses the
+   damped trapezoidal rule.
+
+Offset measurements empty with a 5 us step ceiling
+   ngspice's avg needs a time point inside its window, and the hold-period windows are 7 us long. The ceiling is
+   2 us.
+
+Mismatch runs of the filter rejected by the step measurement
+   wrdata writes the last point of a step twice when ngspice cuts the step at a breakpoint, and the measurement
+   rejected time that did not strictly rise. It now keeps the last of repeated time points and still rejects time
+   that falls.

@@ -48,10 +48,11 @@ OPAMP_DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7")
 BIAS_DEVICES = (
     ("xbias", "xmb", "rb_bias", "bias diode"),
     ("xdut.xdac", "xmf", "rb_trimdac", "DAC feed"),
-    ("xdut.xdac", "xmpd0", "rb_trimdac", "DAC pfet diode, one of 6"),
-    ("xdut.xdac", "xmpo0", "rb_trimdac", "DAC pfet output, one of 2"),
-    ("xdut.xdac", "xmd0", "rb_trimdac", "DAC unit diode, one of 20"),
-    ("xdut.xdac", "xu5_0", "rb_trimdac", "DAC unit sink"),
+    ("xdut.xdac", "xmpd", "rb_trimdac", "DAC pfet diode, 6 units"),
+    ("xdut.xdac", "xmpo", "rb_trimdac", "DAC pfet output, 2 units"),
+    ("xdut.xdac", "xmd", "rb_trimdac", "DAC unit diode, 20 units"),
+    ("xdut.xdac", "xu0", "rb_trimdac", "DAC bit 0, one unit"),
+    ("xdut.xdac", "xu5", "rb_trimdac", "DAC bit 5, 32 units"),
 )
 
 
@@ -494,7 +495,7 @@ def operating_point_lines(table, nodes, hand, sizes, label):
     a2 = m6["gm"] / (m6["gds"] + m7["gds"])
     supply = nodes["i(vmeas)"]
     offset = nodes["v(out)"] - VCM
-    unit = abs(table["xu5_0"]["id"])
+    unit = abs(table["xu0"]["id"])
     step = 2 * unit / m1["gm"]
     lines.append("")
     lines.append(f"  Section 6 (8) gain check: A1 = gm2/(gds2+gds4) = {a1:.0f}, A2 = gm6/(gds6+gds7) = {a2:.0f},"
