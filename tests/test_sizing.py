@@ -150,7 +150,7 @@ def test_tt_run_prints_every_device(tmp_path):
     output = done.stdout
     for name in OPAMP_ROWS:
         row(output, name)
-    for label in ("bias diode", "DAC feed", "DAC unit sink"):
+    for label in ("bias diode", "DAC feed", "DAC bit 0, one unit", "DAC bit 5, 32 units"):
         assert label in output
     assert "Basic Two-stage unbuffered Op-Amp Example" in output
 
