@@ -10,9 +10,10 @@
 .tran 0.5u {tstop} 0 2u
 
 .control
-* ngspice drops the truncation-error tolerance from 7 to 1 for the whole circuit when it holds XSPICE devices.
-* The bridges and the co-simulated logic need no such care, and at 1 the filter run took three times as long.
-set xtrtol=7
+* ngspice drops the truncation-error tolerance to 1 for the whole circuit when it holds XSPICE devices, and the
+* bridges and the co-simulated logic need no such care. 18 gives Gear the error tolerance that the usual trtol of 7
+* gives the trapezoidal rule, whose error constant (1/12) is 2.7 times smaller than Gear's (2/9).
+set xtrtol=18
 save v(vdd) i(vsup) v(clk) v(rstn) v(run) v(vin) v(vout) v(vcm) v(xbq.v1)
 + v(trim_a5) v(trim_a4) v(trim_a3) v(trim_a2) v(trim_a1) v(trim_a0)
 + v(trim_b5) v(trim_b4) v(trim_b3) v(trim_b2) v(trim_b1) v(trim_b0)

@@ -2,11 +2,10 @@
 .include ../circuits/rb_biquad.spice
 
 * Device bypass skips the evaluation of transistors whose terminals did not move, which are most of them once
-* the filter runs (trim DACs, drivers, latch). It saves about 13% of the filter run and adds 0.14 points to the
-* step error at tt (1.43% without it, 1.57% with it). The trapezoidal rule is damped (xmu 0.3): undamped, at the steps
-* that trtol 7 allows, it rang from point to point on the 10 kOhm input node and put -6.5 mV on the sampled input.
-* Gear integration gave the same samples at twice the run time.
-.option bypass=1 xmu=0.3
+* the filter runs (trim DACs, drivers, latch). It saves about 13% of the filter run and adds about 0.14 points to
+* the step error at tt. Gear integration, because the trapezoidal rule at the steps that trtol 7 allows rang on the
+* 10 kOhm input node and, at ss_cold, flipped the enable flip-flop of rb_phases on a 3.5 ns step across a clock edge.
+.option bypass=1 method=gear
 
 * supply, references and inputs
 vsup vdd 0 pwl(0 0 20u {vdd})

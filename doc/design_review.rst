@@ -39,8 +39,8 @@ held for the plan as it then stood, and the design carries the fix. No limit was
      - serious
      - ``rb_phases`` has a clear state, and clear switches hold both plates of every sampling capacitor at vcm while
        run is low. The step comes 100 periods after run.
-     - ``function`` at ff_hot; the filter bench prints ``run_excursion_mv``, the output excursion in the first 100
-       periods after run.
+     - Row ``run_excursion`` (at most 5 mV at every corner): the largest output sample from vcm in the first 100
+       periods after run, read where the step measurement reads vout; ``function`` at ff_hot.
    * - The offsets of A and B reach the output with gains of 3.4 and 1.4 and build up from zero state with a 0.9 ms
        envelope. With the step 10 periods after run, 0.4 to 1.45% of the step falls inside the 200-period window.
      - serious

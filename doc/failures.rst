@@ -98,16 +98,22 @@ Filter bench still over 8 minutes with the shared phases
 
 Step on the input ringing with trapezoidal integration
    At trtol 7 the trapezoidal rule rang from point to point on the input node behind the source's 10 kOhm
-   (+-8 mV on vin), and the sampled input sat 6.5 mV off. Gear integration removed it but doubled the run time.
-   The rig now damps the trapezoidal rule (``xmu=0.3``), which gives the input samples that Gear gives.
+   (+-8 mV on vin), and the sampled input sat 6.5 mV off. The rig integrates with Gear.
 
 Filter bench over 30 minutes in the sign-off run
    On the machine that runs CI, none of the eight filter runs that signoff starts together had finished after
    30 minutes. Three causes were measured on a 40-period deck of the running filter. The 0.5 us step ceiling forced
-   61 points into every period, the trim DACs held 242 of the 540 transistors as separate unit devices, and Gear
-   integration took twice the Newton iterations of the damped trapezoidal rule. The step may now grow to 2 us
-   between clock edges, each group of identical DAC units is one kit device with m and mult, and the rig uses the
-   damped trapezoidal rule.
+   61 points into every period, the trim DACs held 242 of the 540 transistors as separate unit devices, and Gear at
+   trtol 7 took twice the Newton iterations of the trapezoidal rule. The step may now grow to 2 us between clock
+   edges, each group of identical DAC units is one kit device with m and mult, and Gear runs at trtol 18.
+
+Filter dead at ss_cold with the damped trapezoidal rule
+   A damped trapezoidal rule (xmu 0.3) removed the ringing at half Gear's cost, but at ss_cold the phases never
+   started. ngspice took one 3.5 ns step across the clock buffer's edge, and the integration error put 1.1 V on the
+   feedback node of the enable flip-flop's slave, which flipped the flop on every rising edge. Other damping factors
+   passed or failed at random, so the rig went back to Gear, whose error constant is 2.7 times the trapezoidal
+   rule's. Gear at trtol 18 gives the same error tolerance as the trapezoidal rule at 7. At tt it ran in 405 s
+   against 760 s at trtol 7, with the same trim codes within one step and a step error of 1.59% against 1.55%.
 
 Offset measurements empty with a 5 us step ceiling
    ngspice's avg needs a time point inside its window, and the hold-period windows are 7 us long. The ceiling is
