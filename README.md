@@ -17,20 +17,57 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
  iref 100 nA --> rb_bias --> vbn --> both op-amps and DACs
 ```
 
+## Results
+
+Every figure below comes from one `signoff run signoff/redbiquad.toml` of this revision (SIGNOFF OPEN, with the
+model, the logic's own benches and its flow still open) and is simulated on the schematic: transistors with
+junction areas and estimated wire loads, and no layout drawn yet. The corners are the specification's: tt is
+typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and capacitors, and ff_hot fast at
+1.98 V and 70 C with low ones. The limits are the specification's, except the last five rows, which are the
+project's own.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| offset_a, residual offset of op-amp A (mV) | at most 0.6 | 0.149 | 0.010 | 0.090 |
+| offset_b, residual offset of op-amp B (mV) | at most 0.6 | 0.151 | 0.024 | 0.084 |
+| offset_a_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.136 | | |
+| offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.153 | | |
+| calibration_time (periods) | at most 256 | 219.25 | 219.25 | 219.25 |
+| power (uW) | at most 4, tt only | 3.41 | | |
+| dc_gain (dB) | -0.25 to 0.25 | 0.038 | -0.002 | 0.021 |
+| function_tt and function, step error (% of the step) | at most 3 | 1.59 | 1.58 | 1.48 |
+| opamp_gain (dB) | at least 66 | 84.6 | 82.9 | 85.0 |
+| opamp_pm (deg) | at least 55 | 63.5 | 67.1 | 62.0 |
+| dac_dnl (LSB) | at most 0.5 | 0.041 | 0.032 | 0.053 |
+| phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 |
+| switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 |
+| latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 |
+| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.39 | 0.14 | 0.74 |
+
+Before trim the offsets are -0.57 mV (A) and -0.73 mV (B) at tt, and the search ends on codes 29 and 30. The
+op-amp's unity-gain frequency into its switched load is 191 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV
+at ss_cold and 0.35 mV at ff_hot. Over the 8 mismatch samples the codes run from 18 to 43. The output noise
+(stretch row) and the attenuation at 1 kHz, which reads the model, have no bench yet, and signoff/pending lists
+every open item with its reason.
+
+![Step response at tt](doc/step_tt.png)
+
+The plot is written by `make sim` (tt, 1.8 V, 27 C, schematic) and copied here. Most of the step error is the
+loop's own departure from the bilinear Butterworth: with ideal capacitors and op-amps it is already 1.42% of the
+step (design notes, section Filter).
+
+## Op-amp sizing
+
 The op-amp is a two-stage Miller OTA with an NMOS input pair, a PMOS mirror load and a res_high_po nulling
 resistor, sized by the classic two-stage procedure carried into weak inversion, where gm = Id/(n UT). The slew rate
 sets the tail (I5 = SR Cc = 0.1 V/us x 1 pF = 100 nA), the gain-bandwidth sets gm1 (2 pi 215 kHz x 1 pF = 1.35 uS,
 which 50 nA per side gives at gm/Id = 26/V), gm6 is ten times gm1 (13.3 uS, which takes 755 nA because the kit's
 pfet reaches only 17.5/V of gm/Id), and the input common-mode bounds at ss, 1.62 V, 0 C set W/L = 5 for the mirror
 and 4 for the tail. `make sizing` prints that procedure next to the operating point that ngspice gives for each
-device.
-
-## Results
-
-Figures from the schematic (transistors, with junction areas and estimated wire loads; no layout is drawn yet).
-The limits are the specification's.
-
-RESULTS_TABLE
+device. At tt it reads gm1 = 1.30 uS against 1.33 uS by hand, gm6/gm1 = 10.2 with M6 at 755 nA and 17.5/V, and a
+DC gain of 85.3 dB from the small-signal parameters. Carrying the procedure into weak inversion, with the n that
+each device type really shows, is what sets this design apart: the op-amp takes 882 nA with its DAC and still keeps
+62 deg of phase margin at ff_hot.
 
 ## Use
 
@@ -62,4 +99,4 @@ is on the list of open items, signoff/pending, which CI prints.
 | scripts/ | the step-error measurement, `make sim` and `make sizing` |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests and the logic's cycle testbench |
-| doc/ | design notes, the design review's cases, design failures |
+| doc/ | design notes, the design review's cases, design failures and the step plot from `make sim` |
