@@ -30,6 +30,8 @@ rrnd brnd rnd 1k
 xdut vdd 0 vcm out out vbn t0 t1 t2 t3 t4 t5 rnd rb_opamp
 xload out vcm sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
+.option bypass=0
+
 .control
 set num_threads=1
 setplot const

@@ -37,6 +37,7 @@ cload cmp 0 5f
 
 * A 1 mV difference on 0.9 V is at the default reltol, so it is tightened here.
 .option reltol=1e-5
+.option bypass=0
 
 .control
 set num_threads=1

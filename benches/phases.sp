@@ -77,6 +77,8 @@ xload_clr_6 vdd vss vcm vcm clr clrb rb_tgate
 xload_clr_7 vdd vss vcm vcm clr clrb rb_tgate
 xload_clr_8 vdd vss vcm vcm clr clrb rb_tgate
 
+.option bypass=0
+
 .control
 set num_threads=1
 tran 2n 172u

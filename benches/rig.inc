@@ -1,11 +1,10 @@
 * redbiquad bench rig: sources with real impedance, the filter, its next stage and the logic
 .include ../circuits/rb_biquad.spice
 
-* Device bypass skips the evaluation of transistors whose terminals did not move, which are most of them once
-* the filter runs (trim DACs, drivers, latch). It saves about 13% of the filter run and adds about 0.14 points to
-* the step error at tt. Gear integration, because the trapezoidal rule at the steps that trtol 7 allows rang on the
-* 10 kOhm input node and, at ss_cold, flipped the enable flip-flop of rb_phases on a 3.5 ns step across a clock edge.
-.option bypass=1 method=gear
+* Device bypass stays off: at fs, 1.62 V, 0 C it flipped the enable flip-flop of rb_phases on a clock edge and
+* dropped a phase. Gear integration, because the trapezoidal rule at the steps that trtol 7 allows rang on the
+* 10 kOhm input node and, at ss_cold, flipped the same flip-flop on a 3.5 ns step across a clock edge.
+.option bypass=0 method=gear
 
 * supply, references and inputs
 vsup vdd 0 pwl(0 0 20u {vdd})

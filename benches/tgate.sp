@@ -4,6 +4,7 @@ tgate bench: on-resistance, off leakage and charge injection of rb_tgate
 
 * The default gmin (1e-12 S) would add about 1 pA at every junction.
 .option gmin=1e-15
+.option bypass=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0

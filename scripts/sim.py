@@ -16,6 +16,8 @@ SUPPLY = (1.62, 1.98)
 TEMPERATURE = (0.0, 70.0)
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 COSIM = ROOT / "build" / "rb_cal_cosim.so"
+CI_TOLERANCE = "set xtrtol=18"
+STRICT_TOLERANCE = "set xtrtol=7"
 SHOWN = ("code_a", "code_b", "vos_a_untrimmed_mv", "vos_b_untrimmed_mv", "vos_a_signed_mv", "vos_b_signed_mv",
          "cal_periods", "power_uw", "run_excursion_mv")
 
@@ -33,7 +35,7 @@ def check(corner, vdd, temp):
         raise SimError(f"TEMP={temp:g} is outside the temperature range {TEMPERATURE[0]:g} to {TEMPERATURE[1]:g} C")
 
 
-def deck_text(corner, vdd, temp):
+def deck_text(corner, vdd, temp, strict=False):
     kit = os.environ.get("PDK_ROOT")
     if not kit or not (Path(kit) / LIBRARY).is_file():
         raise SimError(f"the kit's models are not at $PDK_ROOT/{LIBRARY} (PDK_ROOT={kit!r})")
@@ -43,6 +45,12 @@ def deck_text(corner, vdd, temp):
     rig = (ROOT / "benches" / "rig.inc").read_text().replace(".include ../", f".include {ROOT}/")
     bench = (ROOT / "benches" / "filter.sp").read_text().split("\n", 1)[1].replace(".include rig.inc", rig)
     bench = bench.replace("$ROOT", str(ROOT))
+    # The strict reference checks the numerics of the CI deck: Gear at the truncation tolerance that SPICE uses by
+    # default, against the looser one that the CI deck runs at.
+    if strict:
+        if bench.count(CI_TOLERANCE) != 1:
+            raise SimError(f"benches/filter.sp has no single '{CI_TOLERANCE}' line to tighten")
+        bench = bench.replace(CI_TOLERANCE, STRICT_TOLERANCE)
     return (f"* redbiquad filter at {corner}, {vdd:g} V, {temp:g} C\n"
             f'.lib "{Path(kit) / LIBRARY}" {corner}\n.temp {temp:g}\n.param vdd={vdd:g}\n{bench}')
 
@@ -81,13 +89,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--strict", action="store_true", help="strict reference numerics (xtrtol 7)")
     args = parser.parse_args(argv)
     try:
         check(args.corner, args.vdd, args.temp)
-        folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C"
+        folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C{'_strict' * args.strict}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (folder / "filter.sp").write_text(deck_text(args.corner, args.vdd, args.temp))
+        (folder / "filter.sp").write_text(deck_text(args.corner, args.vdd, args.temp, args.strict))
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
@@ -106,7 +115,8 @@ def main(argv=None):
         print(f"make sim: {problem}", file=sys.stderr)
         return 2
 
-    print(f"redbiquad filter, schematic, {args.corner}, {args.vdd:g} V, {args.temp:g} C")
+    numerics = "strict reference, xtrtol 7" if args.strict else "CI numerics, xtrtol 18"
+    print(f"redbiquad filter, schematic, {args.corner}, {args.vdd:g} V, {args.temp:g} C, {numerics}")
     print()
     print("| Op-amp | Trim code | Offset before trim (mV) | Residual after trim (mV) |")
     print("|---|---|---|---|")

@@ -24,3 +24,39 @@ def test_garbled_number_is_refused():
     done = subprocess.run([sys.executable, str(SCRIPT), "--vdd", "1.8V"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "invalid float value" in done.stderr
+
+
+def load_sim(monkeypatch, root):
+    sys.path.insert(0, str(SCRIPT.parent))
+    import sim
+    monkeypatch.setattr(sim, "ROOT", root)
+    monkeypatch.setattr(sim, "COSIM", Path(__file__))
+    return sim
+
+
+def fake_project(tmp_path, tolerance_line):
+    (tmp_path / "benches").mkdir(parents=True)
+    (tmp_path / "benches" / "rig.inc").write_text("* rig\n")
+    (tmp_path / "benches" / "filter.sp").write_text(f"* filter\n.include rig.inc\n.control\n{tolerance_line}\nrun\n.endc\n")
+    return tmp_path
+
+
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    library = tmp_path / "kit" / "sky130A" / "libs.tech" / "combined"
+    library.mkdir(parents=True)
+    (library / "sky130.lib.spice").write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+
+
+def test_strict_reference_tightens_the_tolerance(monkeypatch, tmp_path, kit):
+    sim = load_sim(monkeypatch, fake_project(tmp_path / "project", "set xtrtol=18"))
+    assert "set xtrtol=18" in sim.deck_text("tt", 1.8, 27)
+    strict = sim.deck_text("tt", 1.8, 27, strict=True)
+    assert "set xtrtol=7" in strict and "xtrtol=18" not in strict
+
+
+def test_strict_reference_needs_the_tolerance_line(monkeypatch, tmp_path, kit):
+    sim = load_sim(monkeypatch, fake_project(tmp_path / "project", "set xtrtol=9"))
+    with pytest.raises(sim.SimError, match="no single 'set xtrtol=18' line"):
+        sim.deck_text("tt", 1.8, 27, strict=True)
