@@ -1,6 +1,7 @@
 * rb_opamp loop gain at unity feedback into its switched load
 .include ../circuits/rb_bias.spice
 .include ../circuits/rb_opamp.spice
+.include ../circuits/rb_tgate.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -31,36 +32,32 @@ lfb out inn 1e12
 cinj inn ac 1
 vac ac 0 dc 0 ac 1
 
-* switched load of the integrating phase, switches on, about 2.4 pF in all
+* switched load of the integrating phase, the filter's own switches held on, about 2.4 pF in all
 * next integrator's sampling capacitor (5 units) between two switches
-xtn1 out vdd c3t 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp1 out 0 c3t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1 vdd 0 out c3t vdd 0 rb_tgate
 xc3 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=5
-xtn2 c3b vdd vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp2 c3b 0 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2 vdd 0 c3b vcm vdd 0 rb_tgate
 cb3 c3b 0 5f
 * damping capacitor (7 units) to signal ground
-xtn3 out vdd cqt 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp3 out 0 cqt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw3 vdd 0 out cqt vdd 0 rb_tgate
 xcq cqt cqb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=7
-xtn4 cqb vdd vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp4 cqb 0 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw4 vdd 0 cqb vcm vdd 0 rb_tgate
 cbq cqb 0 7f
 * integrating capacitor (105 units) in series with the summing node side
 * the summing node carries the input and feedback capacitors (10 units), their switch and the pair's gate
 xcint out sn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=105
 xcsn sn snb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10
-xtn5 snb vdd vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp5 snb 0 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw5 vdd 0 snb vcm vdd 0 rb_tgate
 csn sn 0 0.15p
 * DC path for the node between two capacitors
 rsn sn vcm 1e12
 cbsn snb 0 10f
 * latch mux input and wiring
-xtn6 out vdd lat 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp6 out 0 lat vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw6 vdd 0 out lat vdd 0 rb_tgate
 clat lat 0 20f
 cwire out 0 0.15p
+
+.option bypass=0
 
 .control
 set num_threads=1

@@ -37,10 +37,4 @@ xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=90
 * offset trim
 xdac vdd vss x y vbn t0 t1 t2 t3 t4 t5 rnd rb_trimdac
 
-* wire loads
-cw_x x vss 1f
-cw_y y vss 1f
-cw_tail tail vss 1f
-cw_cz cz vss 1f
-
 .ends rb_opamp

@@ -29,13 +29,20 @@ xmn_mst_nor_b mst_fb en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xmp_mst_nor_a mst_fb mst_n mst_nor_s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_mst_nor_b mst_nor_s en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* The slave takes its own copy of mst_n. When the slave opens, its node shares charge with its input, and
+* on mst_n itself that kick reached the master's nor just as the master closed and flipped it at ff, 1.62 V, 70 C.
+xmn_mst_out mst_o mst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_mst_out mst_o mst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * slave, transparent while clk is low
-xmn_slv_in mst_n ckn slv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_slv_in mst_n ck slv vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_slv_in mst_o ckn slv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_slv_in mst_o ck slv vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_slv_inv enq slv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slv_inv enq slv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_slv_fbinv slv_fb enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_slv_fbinv slv_fb enq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Weak keeper (L=1). ck falls a gate delay before ckn rises, so for a moment the keeper drives the slave's
+* input through both pass gates, and at full strength it won against the master at ss, 1.62 V, 70 C.
+xmn_slv_fbinv slv_fb enq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_slv_fbinv slv_fb enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_slv_fb slv_fb ck slv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slv_fb slv_fb ckn slv vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -143,6 +150,7 @@ cw_ck ck vss 1f
 cw_ckn ckn vss 1f
 cw_mst mst vss 1f
 cw_mst_n mst_n vss 1f
+cw_mst_o mst_o vss 1f
 cw_slv slv vss 1f
 cw_enq enq vss 1f
 cw_en_n en_n vss 1f

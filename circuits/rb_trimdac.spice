@@ -61,15 +61,4 @@ xsy5 y t5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42
 xsry y rnd sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsrd vdd rndb sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads
-cw_vu vu vss 1f
-cw_pg pg vss 1f
-cw_s0 s0 vss 1f
-cw_s1 s1 vss 1f
-cw_s2 s2 vss 1f
-cw_s3 s3 vss 1f
-cw_s4 s4 vss 1f
-cw_s5 s5 vss 1f
-cw_sr sr vss 1f
-
 .ends rb_trimdac

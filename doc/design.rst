@@ -39,8 +39,8 @@ benches sample it.
      - non-inverting coupling
    * - CintA, CintB
      - 105 each
-     - 
-     - 
+     -
+     -
      - integrating
 
 One unit is a 6.92 um square cap_mim_m3_1 cell, about 100 fF. With a = Cin/CintA, f = Cfb/CintA, q = CQ/CintA and
@@ -178,3 +178,127 @@ In the schematic each group of identical units (a bit, the diode, the mirror hal
 sink) is one kit device with m and mult set to the number of units. m puts the units in parallel, and mult makes the
 kit draw the mismatch of the whole group, the spread of its summed current. This keeps the filter deck at 376
 transistors instead of 540, which matters for its run time.
+
+Layout of the core
+------------------
+
+The drawn core is rb_opamp with its trim DAC, 122.5 um by 154.8 um (18,973 um2). Two Magic scripts draw it from
+the kit's device generators and our own wires: layout/rb_trimdac.tcl draws the DAC as the cell rb_trimdac, and
+layout/rb_opamp.tcl draws the op-amp above it and wires the two together through a metal3 bus a net. ``make
+layout`` writes build/layout/rb_opamp.gds, runs signoff's LVS and extraction, and folds the extracted netlist
+(see Extraction below). ``make layout-png`` renders the plot below.
+
+.. image:: rb_opamp_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Drawn as
+   * - M1, M2
+     - four fingers each of W=3.5 L=3.5 in two rows, ABBA over BAAB, dummies at the ends of each row, one
+       source strip to the tail
+   * - M3, M4
+     - interdigitated fingers with end dummies, in an n-well with its tap ring
+   * - M5, M7
+     - 80 units of W=1.2 L=3 in one array, the 10 units of M5 in the middle, dummies around
+   * - M6
+     - fingers of W=30 L=2 in total
+   * - Cc, Rz
+     - one 22.2 um cap_mim_m3_1 away from the pair, and the kit's res_high_po serpentine (six legs, l=90)
+   * - DAC units
+     - 84 units of W=2 L=9 in a 5 by 17 array, each bit point-symmetric about bit 0 in the middle, the diode's
+       20 units spread over all columns, a ring of dummies and a p-tap strip down every column
+   * - DAC mirror
+     - six diode and two output pfet units of W=2 L=6 as AABAABAA, with end dummies
+   * - switches
+     - one slice a bit (inverter, then the steering pair on its shared sink node) under the array
+
+Every dummy sits on its own diffusion with drain, gate and source on its rail, so LVS drops it. The sink nets s0
+to s5 run down the columns on metal3 with 1.5 um between tracks, and s5 runs between two vss shields. This
+matters more than it looks: the steering switches are in deep triode, so every fF on a sink net sits on the
+mirror node x or the first-stage output y, and capacitance between the x side and the y side costs about three
+times as much phase margin as capacitance to ground (Design failures, section Layout of the core). x, y and the supplies
+reach the DAC on separate metal3 buses with vdd between x and y.
+
+The extraction adds 911 fF of wiring. Against the schematic, the phase margin into the switched load falls from
+63.5, 67.1 and 62.0 deg to 59.8, 62.5 and 58.0 deg (tt, ss_cold, ff_hot), and the DC gain reads 83.5 dB at tt.
+
+Extraction
+----------
+
+Magic writes one netlist line a drawn device, which makes each op-amp 324 transistors instead of 46 and a
+filter run about 2.7 times longer. The filter benches therefore simulate our own netlist,
+build/layout/rb_opamp_folded.spice, which scripts/fold_extracted.py writes from signoff's extraction. It merges
+identical parallel units (same model, W, L, gate and body, and the same two nets on drain and source) into one
+kit device with m and mult, which is the schematic's own convention, so each group draws the mismatch of its
+summed current. It drops shorted dummies and keeps every capacitor. signoff holds that netlist to the schematic
+and to Magic's capacitance. The configuration signoff/rb_opamp.toml judges the drawn core on Magic's own
+extraction.
+
+Numerics
+--------
+
+Every deck runs with device bypass off. The filter and trim decks integrate with Gear at xtrtol 18, and the
+strict reference for them is the same deck at xtrtol 7 (``make sim STRICT=1``). With the schematic op-amp the
+two agree as follows (``make sim``, this revision):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step error, CI (%)
+     - Step error, strict (%)
+     - DC gain, CI (dB)
+     - DC gain, strict (dB)
+     - Run time, CI (s)
+     - Run time, strict (s)
+   * - tt, 1.8 V, 27 C
+     - 1.432
+     - 1.432
+     - -0.0048
+     - -0.0050
+     - 214
+     - 377
+   * - fs, 1.62 V, 0 C
+     - 1.413
+     - 1.413
+     - -0.0072
+     - -0.0069
+     - 201
+     - 420
+
+The trim codes, the offsets before and after trim and the calibration time are the same in both. Run times are
+for one ngspice thread with other runs beside it on the machine.
+
+Crossings
+---------
+
+Each block's shortest bench runs outside CI at the crossings of the specification's ranges (``make
+crossings``): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at 1.62 V, fast and cold at 1.98 V,
+slow transistors with low passives and fast ones with high passives, and both skewed processes at both ends. The
+benches are opamp_ac, dac, tgate, phases, latch and trim (the search of op-amp A through the whole filter). The
+first pass, on the schematic, found the phases dead at ss and ff, 1.62 V, 70 C, and rb_phases was mended (Design
+failures, section Switches and phases). Row ``phases_hot_low_supply`` now holds that case in CI. The record below
+is the pass on this revision, with the drawn op-amp as its folded extraction.
+
+=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
+Crossing                 Gain dB  PM deg  DNL LSB  Step mV  Gap ns  Ron kOhm  Latch ns  Vos0 mV  Vos mV  Code
+=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
+ss 1.98 V 0 C            84.3     62.1    0.046    0.290    33.3    9.1       10.0      -0.559   -0.113  30
+ss 1.62 V 70 C           82.2     62.2    0.039    0.330    42.7    40.6      13.3      -0.763   0.082   29
+ff 1.62 V 70 C           82.1     57.9    0.039    0.331    31.6    23.2      8.7       -0.774   0.084   29
+ff 1.98 V 0 C            84.2     57.5    0.046    0.290    24.0    7.2       6.3       -0.557   -0.110  30
+ss 1.62 V 0 C, low RC    82.3     57.3    0.033    0.263    35.0    61.5      13.1      -0.663   0.013   29
+ff 1.98 V 70 C, high RC  83.8     62.8    0.052    0.357    34.2    8.9       7.3       -0.691   -0.119  30
+sf 1.62 V 0 C            80.5     60.2    0.031    0.260    34.4    32.5      8.2       -0.747   -0.075  29
+fs 1.62 V 0 C            82.9     60.1    0.035    0.267    36.9    54.2      12.4      -0.629   0.055   29
+sf 1.98 V 70 C           83.7     60.3    0.050    0.354    28.9    9.6       7.5       -0.702   -0.129  30
+fs 1.98 V 70 C           83.8     60.7    0.060    0.361    32.7    10.1      10.8      -0.668   -0.114  30
+=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
+
+Gain and PM are the op-amp's into its switched load (extracted), DNL and step the trim DAC's, Gap the smallest
+phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, Vos and Code the offset of op-amp A
+before and after its search and the code that the search found (trim bench, transistors with the co-simulated
+logic). Every row that these benches carry is met at every crossing. The lowest phase margin is 57.3 deg, with
+slow transistors and low passives.

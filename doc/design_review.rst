@@ -66,3 +66,58 @@ held for the plan as it then stood, and the design carries the fix. No limit was
        latch_clk is high, and the next bit's reset period follows. A bit keeps its 18 periods and the search its
        219 (limit 256).
      - The cycle test checks fb, cm, rnd and latch_clk in every period; ``calibration_time``.
+
+The plan was read again before the drawn core, the model, the logic's benches and the flow, by working cases
+through the part not yet built. The cases below held for the plan as it then stood. The first of them came from
+simulation of the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - At fs, 1.62 V, 0 C the filter deck with device bypass on and Gear at xtrtol 18 lost phase 1 in period
+       505: the step error read 2.02% and the DC gain -0.069 dB, against 1.413% and -0.007 dB with bypass off.
+     - serious
+     - Device bypass off in every deck. The filter deck's numerics are checked against a strict reference
+       (xtrtol 7) at tt and at fs, 1.62 V, 0 C.
+     - The Numerics table of the design notes (``make sim`` and ``make sim STRICT=1``).
+   * - Magic's extraction is one netlist line a drawn device, so each op-amp grows from 46 instances to over
+       200 and a filter run takes about twice as long, which puts CI past 30 minutes.
+     - serious
+     - One filter run on the extraction is timed first. It took 2.7 times the schematic run, so the filter
+       benches simulate the extraction folded by scripts/fold_extracted.py, which has its own tests.
+     - Design failures, section Layout of the core (run times); tests/test_fold_extracted.py; signoff's check
+       of the folded netlist against the schematic.
+   * - The CI budget divided core-minutes by 8, but filter runs go in rounds of 8 and faults run last on 8/N
+       cores each, so a fault that reruns the model's transistor run takes two more rounds.
+     - serious
+     - Faults are aimed at short benches: the circuit fault in rb_phases at the phases bench, the layout fault
+       at LVS of the drawn core. The model's and the logic's faults come with those parts.
+     - Whole CI time on 8 cores, measured at each landing.
+   * - The trim bench places its windows at fixed times after the release of rst_n, which a two-flop
+       synchroniser would move by one period.
+     - serious
+     - The trim bench will place its windows from a measured logic edge when the synchroniser lands.
+     - Not built yet; listed as open with the logic's benches.
+   * - Dummies that share a diffusion with a unit's drain are extra devices on x or y, and LVS fails.
+     - minor
+     - Every dummy sits on its own diffusion with drain, gate and source on its rail.
+     - lvs of signoff/rb_opamp.toml.
+   * - Once rb_opamp has its layout, a fault patched into its schematic moves no figure, and a layout fault that
+       only breaks the common centroid passes every check.
+     - minor
+     - The model fault is a slip in rb_caps (with the model). The layout fault is a wiring slip, caught by LVS.
+     - The layout fault tests/faults/layout_dac_drops_crossed.patch (lvs).
+   * - ``make layout`` runs LVS and fails on a mismatch, so a layout fault built by it counts as no catch.
+     - minor
+     - ``make layout-gds`` draws without LVS and serves as the fault's build.
+     - The layout fault.
+   * - .noise over 0.5 to 250 Hz gives only the baseband part of each op-amp's noise. The wideband part sampled
+       over the closed-loop bandwidth adds about 13 uV in band.
+     - minor
+     - The noise bench will add a sampled term for each integrator and call the whole figure an estimate.
+     - Not built yet; listed as open.

@@ -59,6 +59,15 @@ ph1d to ph2 gap of 9.5 ns, then 0.1 to 0.8 ns
    receiver PMOS is three times wider (mid-supply threshold), the resistor is 560 kOhm, and the ph1d/ph2d sense
    inverters have an L=8 pull-up, which gives 5 to 13 ns.
 
+Phases never started at ff and ss, 1.62 V, 70 C (crossings run)
+   The enable flop's master lost its state on the falling clock edge after en rose, so run never came. ck falls
+   a gate delay before ckn rises, and in that gap the slave's full-strength keeper drove the slave's input
+   through both pass gates. The slave also took mst_n, the node that feeds the master's own nor, so the charge
+   that the slave's node shared with it on opening reached the nor just as the master closed. The slave keeper
+   is now weak (L=1), which cured ss, and the slave takes a buffered copy of mst_n (mst_o), which cured ff. Row
+   ``phases_hot_low_supply`` holds the phases bench at 1.62 V and 70 C at every corner, and the planted fault
+   tests/faults/phases_slave_on_master_node.patch puts the slave back on mst_n.
+
 Runt phase when en falls just after a rising edge
    Gating the phases directly with en cut ph1 short. en is retimed by a flip-flop on the falling clock edge, and
    disable is synchronous too.
@@ -80,6 +89,31 @@ Tail node pushed to 4 V through a long tail device
 
 Random 1 mV latch decisions in its bench
    The default reltol with a 50 ns print step was too coarse near 0.9 V. The latch bench sets reltol=1e-5.
+
+Layout of the core
+------------------
+
+110 latch-up errors in the first trim DAC
+   The unit array's n-diffusion lay more than 15 um from a substrate tap (LU.2). A p-tap strip now runs under
+   each column's vss line.
+
+Phase margin 52.0, 56.2 and 50.2 deg on the first extraction (tt, ss_cold, ff_hot)
+   The schematic gave 63.5, 67.1 and 62.0 deg. The DAC's sink nets s0 to s5 ran as horizontal metal2 tracks
+   0.42 um apart along every row of the unit array, which put 217 fF on s5 and 167 fF on s4, much of it to vu
+   and to each other. The steering switches are in deep triode (about 11 kOhm), so that capacitance sits
+   directly on the mirror node x or the first-stage output y. Coupling between the x side and the y side cost
+   the most, about 0.07 deg a fF. Each sink net now runs down its column on metal3, 1.5 um from its
+   neighbours, with s5 between two vss shields, and x and y are kept apart by vdd on the buses. s5 fell to
+   66 fF and s4 to 62 fF (standalone extraction), and the margin came back to 59.8, 62.5 and 58.0 deg
+   (``signoff run signoff/rb_opamp.toml``, extracted, load of rb_tgate switches).
+
+Filter run 2.7 times longer on Magic's extraction
+   With the drawn core, one filter run at tt took 596 s against 221 s on the schematic (``signoff sim``, one
+   run each, same machine, other jobs running). Magic writes one netlist line a drawn device, 324 for each
+   op-amp with 103 dummies among them. scripts/fold_extracted.py folds identical parallel units into kit
+   devices with m and mult and drops shorted dummies, which leaves 46 transistors and all 188 capacitors, and
+   the same run took 223 s against 201 s on the schematic. The phase margin on the folded netlist equals that
+   on Magic's to 0.01 deg.
 
 Integration
 -----------
@@ -123,3 +157,9 @@ Mismatch runs of the filter rejected by the step measurement
    wrdata writes the last point of a step twice when ngspice cuts the step at a breakpoint, and the measurement
    rejected time that did not strictly rise. It now keeps the last of repeated time points and still rejects time
    that falls.
+
+Device bypass on in the filter rig
+   Bypass saved about 13% of a filter run, but at fs, 1.62 V, 0 C it flipped the enable flop of rb_phases on a
+   clock edge and dropped a phase. Every deck now sets ``bypass=0``. With bypass off, the CI numerics (Gear,
+   xtrtol 18) and a strict reference (xtrtol 7) agree to 0.001 points of step error at tt and at fs, 1.62 V,
+   0 C (design notes, section Numerics).

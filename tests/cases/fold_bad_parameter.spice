@@ -1,0 +1,4 @@
+* fold_bad_parameter, hand-written in the form of signoff's extraction
+.subckt fold_bad_parameter vss a g
+X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=9 stray
+.ends fold_bad_parameter

@@ -1,0 +1,5 @@
+* fold_bad_value, hand-written in the form of signoff's extraction
+.subckt fold_bad_value vss a
+X0 a a vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=9
+Cw0 a vss 2.4x-15
+.ends fold_bad_value

@@ -1,0 +1,3 @@
+* fold_no_subckt, hand-written in the form of signoff's extraction
+X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=9
+Cw0 a vss 1e-15
