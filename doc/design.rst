@@ -125,6 +125,9 @@ switch nodes of each sampling capacitor, the latch input), and a net that runs a
 clear lines, vcm, vbn and the op-amp outputs). Each cap_mim_m3_1 carries 1% of its value from its bottom plate to
 vss for the metal3 plate's own parasitic.
 
+rb_opamp and rb_trimdac carry none, because they are drawn and the sign-off benches simulate their extraction
+(``make sim`` and ``make sizing`` still read their schematics).
+
 Op-amp
 ------
 
@@ -221,8 +224,9 @@ mirror node x or the first-stage output y, and capacitance between the x side an
 times as much phase margin as capacitance to ground (Design failures, section Layout of the core). x, y and the supplies
 reach the DAC on separate metal3 buses with vdd between x and y.
 
-The extraction adds 911 fF of wiring. Against the schematic, the phase margin into the switched load falls from
-63.5, 67.1 and 62.0 deg to 59.8, 62.5 and 58.0 deg (tt, ss_cold, ff_hot), and the DC gain reads 83.5 dB at tt.
+The extraction adds 911 fF of wiring. The phase margin into the switched load falls from 63.6, 66.0 and 62.1 deg
+on the schematic to 59.8, 62.5 and 58.0 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
+83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``).
 
 Extraction
 ----------

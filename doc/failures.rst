@@ -104,8 +104,9 @@ Phase margin 52.0, 56.2 and 50.2 deg on the first extraction (tt, ss_cold, ff_ho
    directly on the mirror node x or the first-stage output y. Coupling between the x side and the y side cost
    the most, about 0.07 deg a fF. Each sink net now runs down its column on metal3, 1.5 um from its
    neighbours, with s5 between two vss shields, and x and y are kept apart by vdd on the buses. s5 fell to
-   66 fF and s4 to 62 fF (standalone extraction), and the margin came back to 59.8, 62.5 and 58.0 deg
-   (``signoff run signoff/rb_opamp.toml``, extracted, load of rb_tgate switches).
+   66 fF and s4 to 62 fF (standalone extraction), and the margin came back to 59.9, 63.6 and 58.1 deg
+   (``signoff run signoff/rb_opamp.toml``, extracted). With the bench's load switches then made rb_tgate, it
+   reads 59.8, 62.5 and 58.0 deg.
 
 Filter run 2.7 times longer on Magic's extraction
    With the drawn core, one filter run at tt took 596 s against 221 s on the schematic (``signoff sim``, one

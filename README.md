@@ -19,40 +19,44 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/redbiquad.toml` of this revision (SIGNOFF OPEN, with the
-model, the logic's own benches and its flow still open) and is simulated on the schematic: transistors with
-junction areas and estimated wire loads, and no layout drawn yet. The corners are the specification's: tt is
-typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and capacitors, and ff_hot fast at
-1.98 V and 70 C with low ones. The limits are the specification's, except the last five rows, which are the
-project's own.
+Every figure below comes from one run of CI on a clean clone of this revision: `signoff run signoff/rb_opamp.toml`
+gave SIGNOFF PASS, and `signoff run signoff/redbiquad.toml` gave SIGNOFF OPEN, with the model, the logic's own
+benches and its flow still open. The op-amps are simulated from their extracted layout (capacitance only, folded
+into kit devices with m and mult), and every other block from its schematic with junction areas and estimated wire
+loads. The corners are the specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with
+high resistors and capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The limits are the
+specification's, except the last six rows, which are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| offset_a, residual offset of op-amp A (mV) | at most 0.6 | 0.149 | 0.010 | 0.090 |
-| offset_b, residual offset of op-amp B (mV) | at most 0.6 | 0.151 | 0.024 | 0.084 |
-| offset_a_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.136 | | |
-| offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.153 | | |
+| offset_a, residual offset of op-amp A (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
+| offset_b, residual offset of op-amp B (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
+| offset_a_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | |
+| offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.141 | | |
 | calibration_time (periods) | at most 256 | 219.25 | 219.25 | 219.25 |
 | power (uW) | at most 4, tt only | 3.41 | | |
-| dc_gain (dB) | -0.25 to 0.25 | 0.038 | -0.002 | 0.021 |
-| function_tt and function, step error (% of the step) | at most 3 | 1.59 | 1.58 | 1.48 |
-| opamp_gain (dB) | at least 66 | 84.6 | 82.9 | 85.0 |
-| opamp_pm (deg) | at least 55 | 63.5 | 67.1 | 62.0 |
-| dac_dnl (LSB) | at most 0.5 | 0.041 | 0.032 | 0.053 |
+| dc_gain (dB) | -0.25 to 0.25 | -0.008 | -0.008 | -0.004 |
+| function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 |
+| opamp_gain, extracted (dB) | at least 66 | 83.5 | 82.3 | 83.8 |
+| opamp_pm, extracted (deg) | at least 55 | 59.8 | 62.5 | 58.0 |
+| dac_dnl (LSB) | at most 0.5 | 0.042 | 0.033 | 0.052 |
 | phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 |
+| phases_hot_low_supply, at 1.62 V and 70 C (ns) | at least 10 | 36.3 | 42.7 | 31.6 |
 | switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 |
 | latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 |
-| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.39 | 0.14 | 0.74 |
+| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 |
 
-Before trim the offsets are -0.57 mV (A) and -0.73 mV (B) at tt, and the search ends on codes 29 and 30. The
-op-amp's unity-gain frequency into its switched load is 191 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV
-at ss_cold and 0.35 mV at ff_hot. Over the 8 mismatch samples the codes run from 18 to 43. The output noise
-(stretch row) and the attenuation at 1 kHz, which reads the model, have no bench yet, and signoff/pending lists
-every open item with its reason.
+The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its phase margin on
+Magic's own extraction is the same as above. Before trim the offsets are -0.63 mV (A) and -0.76 mV (B) at tt, and
+the search ends on code 29 for both. The op-amp's unity-gain frequency into its switched load is 174 kHz at tt,
+and one trim step is 0.30 mV at tt, 0.26 mV at ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the
+codes run from 21 to 35. The output noise (stretch row) and the attenuation at 1 kHz, which reads the model, have
+no bench yet, and signoff/pending lists every open item with its reason. Each block's shortest bench was also run
+at ten crossings of the ranges (design notes, section Crossings), where every row that those benches carry is met.
 
 ![Step response at tt](doc/step_tt.png)
 
-The plot is written by `make sim` (tt, 1.8 V, 27 C, schematic) and copied here. Most of the step error is the
+The plot is written by `make sim` (tt, 1.8 V, 27 C, schematic op-amps) and copied here. Most of the step error is the
 loop's own departure from the bilinear Butterworth: with ideal capacitors and op-amps it is already 1.42% of the
 step (design notes, section Filter).
 
@@ -67,7 +71,17 @@ and 4 for the tail. `make sizing` prints that procedure next to the operating po
 device. At tt it reads gm1 = 1.30 uS against 1.33 uS by hand, gm6/gm1 = 10.2 with M6 at 755 nA and 17.5/V, and a
 DC gain of 85.3 dB from the small-signal parameters. Carrying the procedure into weak inversion, with the n that
 each device type really shows, is what sets this design apart: the op-amp takes 882 nA with its DAC and still keeps
-62 deg of phase margin at ff_hot.
+62 deg of phase margin at ff_hot on the schematic and 58 deg on its extracted layout.
+
+## Layout
+
+The drawn core is one op-amp with its trim DAC, 122.5 um by 154.8 um, with the input pair in common centroid and
+each bit of the DAC point-symmetric about the centre of one unit array. `make layout` draws it in Magic from the
+kit's device generators (layout/rb_opamp.tcl and layout/rb_trimdac.tcl), runs LVS and extraction through
+`signoff extract`, and folds the extracted netlist into kit devices with m and mult for the filter benches. The
+design notes describe the arrangement, the extraction and the crossings record.
+
+![The drawn core, op-amp above and trim DAC below](doc/rb_opamp_layout.png)
 
 ## Use
 
@@ -75,28 +89,33 @@ Two commands cover the design:
 
 ```
 make sim CORNER=tt VDD=1.8 TEMP=27     # whole filter in ngspice with the logic co-simulated
-make test                              # pytest, then signoff run signoff/redbiquad.toml
+make test                              # pytest, then signoff run on signoff/rb_opamp.toml and signoff/redbiquad.toml
 ```
 
 `make sim` prints the trim codes, the offsets before and after trim, and the step response as a table, and writes
-a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, VDD 1.62 to 1.98 V and TEMP 0 to 70 C. `make sizing` takes the
-same three variables. `make build` builds the co-simulation library of the calibration logic
-(build/rb_cal_cosim.so) with ngspice's vlnggen and Verilator.
+a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, VDD 1.62 to 1.98 V and TEMP 0 to 70 C, and STRICT=1 runs the
+strict numerical reference (xtrtol 7). It simulates the op-amp's schematic. `make sizing` takes the same three
+variables. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
+ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (about 5 minutes
+on 8 cores).
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with
-numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. `signoff run` judges every row of the
-specification at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the offsets. Its
-last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
-is on the list of open items, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit
+under PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout module for `make layout-png`),
+and the sign-off command `signoff`. `signoff run` judges every row of the specification at the typical, slow-cold
+and fast-hot corners, with a fixed-seed mismatch run for the offsets, and the drawn core's DRC, LVS and extraction.
+Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
+failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and rb_biquad above them |
-| benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic) |
+| layout/ | the Magic scripts that draw the core |
+| benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic), and the crossings configuration |
 | rtl/ | rb_cal, the calibration search, and its d_cosim wrapper |
-| scripts/ | the step-error measurement, `make sim` and `make sizing` |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | pytest tests and the logic's cycle testbench |
-| doc/ | design notes, the design review's cases, design failures and the step plot from `make sim` |
+| scripts/ | the step-error measurement, `make sim`, `make sizing`, the folding of the extraction and the layout plot |
+| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
+| doc/ | design notes, the design review's cases, design failures, the step plot from `make sim` and the layout plot |
