@@ -2,6 +2,8 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
+RC ?=
+SCHEMATIC ?=
 PYTHON ?= python3
 STRICT ?=
 
@@ -11,7 +13,7 @@ LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build sim sizing layout layout-gds layout-png crossings test pytest signoff clean
+.PHONY: all build sim sizing layout layout-gds layout-png crossings mismatch test pytest signoff clean
 
 all: build
 
@@ -23,8 +25,10 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL))
 	cp build/cosim/rb_cal_cosim.so $@
 
-sim: $(COSIM)
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) $(if $(STRICT),--strict)
+# The op-amps are the folded extraction of the drawn core, as in sign-off, unless SCHEMATIC is set.
+sim: $(COSIM) $(if $(SCHEMATIC),,$(FOLDED))
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP) \
+		$(if $(STRICT),--strict) $(if $(SCHEMATIC),--schematic)
 
 # Magic can end a failed script without an error code, so the target insists on a fresh GDS.
 layout-gds:
@@ -38,18 +42,42 @@ layout: layout-gds
 	signoff extract signoff/rb_opamp.toml rb_opamp
 	$(PYTHON) scripts/fold_extracted.py build/extracted/rb_opamp.spice $(FOLDED)
 
+$(FOLDED): layout/rb_opamp.tcl layout/rb_trimdac.tcl circuits/rb_opamp.spice circuits/rb_trimdac.spice \
+		scripts/fold_extracted.py
+	$(MAKE) layout
+
 # The layout plot in doc/ is generated here and committed.
 layout-png: layout-gds
 	$(PYTHON) scripts/layout_png.py $(LAYOUT) doc/rb_opamp_layout.png --width 700 --height 700
 
-# Each block's shortest bench at the crossings of the supply, temperature, process and passive ranges
-CROSSINGS := ss_cold_1v98,ss_hot,ff_hot_1v62,ff_cold,ss_cold_low_rc,ff_hot_high_rc,sf_cold,fs_cold,sf_hot,fs_hot
+# Each block's shortest bench and the filter at the crossings of the supply, temperature, process and passive
+# ranges
+empty :=
+space := $(empty) $(empty)
+comma := ,
+CROSSINGS := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ff_hot_1v62_high_rc ff_cold_high_rc ss_cold_low_rc \
+	ff_hot_high_rc sf_cold fs_cold sf_hot fs_hot
 crossings: build
-	signoff sim benches/crossings.toml opamp_ac dac tgate phases latch trim --corner $(CROSSINGS) \
-		--samples 0 -j 8 --out build/crossings
+	rm -rf build/crossings
+	status=0; \
+	signoff sim benches/crossings.toml filter opamp_ac dac tgate phases latch trim --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
+		--samples 0 -j 8 --out build/crossings > build/crossings.log || status=1; \
+	$(PYTHON) scripts/crossings_record.py build/crossings --record doc/records/crossings.md || status=1; \
+	exit $$status
+
+# The trim bench over many mismatch samples at tt; the record lists every failing sample.
+MISMATCH_SAMPLES ?= 100
+mismatch: build
+	rm -rf build/mismatch
+	status=0; \
+	signoff sim signoff/redbiquad.toml trim --corner tt --samples $(MISMATCH_SAMPLES) -j 8 --out build/mismatch \
+		> build/mismatch.log || status=1; \
+	$(PYTHON) scripts/mismatch_record.py build/mismatch --samples $(MISMATCH_SAMPLES) \
+		--record doc/records/mismatch.md --plot doc/trim_codes.png || status=1; \
+	exit $$status
 
 sizing:
-	$(PYTHON) scripts/sizing.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+	$(PYTHON) scripts/sizing.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)
 
 test: pytest signoff
 

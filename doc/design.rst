@@ -116,6 +116,16 @@ the crossing. After bit 0 one hold period in unity gain at the final code follow
 offset over its last quarter. Op-amp A takes periods 1 to 109 after the synchroniser's start period, B takes 110 to
 218, and run rises with done on period 219.
 
+The trim bench runs the power-up and the search of op-amp A alone, through the whole filter with the co-simulated
+logic. It takes its windows from the logic's own edges rather than from fixed times: the first rise of cm_a ends
+the reset period at code 100000, where the offset before trim is read, and the sixth fall of cm_a starts the hold
+period, where the residual and the code are read. The run stops once sel_b rises, so a change in the sequence moves
+the windows and the run's length with it, and a run takes about 20 s. Rows ``trim_residual`` (every corner) and
+``trim_residual_mismatch`` (8 samples at tt) hold the residual to the specification's 0.6 mV. ``make mismatch``
+runs the bench over 100 samples at tt and writes the mismatch record with the histogram of codes. On this revision
+the worst residual there is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and no code sits
+at 0 or 63.
+
 Wire loads
 ----------
 
@@ -125,8 +135,9 @@ switch nodes of each sampling capacitor, the latch input), and a net that runs a
 clear lines, vcm, vbn and the op-amp outputs). Each cap_mim_m3_1 carries 1% of its value from its bottom plate to
 vss for the metal3 plate's own parasitic.
 
-rb_opamp and rb_trimdac carry none, because they are drawn and the sign-off benches simulate their extraction
-(``make sim`` and ``make sizing`` still read their schematics).
+rb_opamp and rb_trimdac carry none, because they are drawn and the sign-off benches and ``make sim`` simulate
+their extraction. ``make sizing`` reads their schematics, because it sets the hand sizing beside the schematic's
+operating point.
 
 Op-amp
 ------
@@ -224,8 +235,17 @@ mirror node x or the first-stage output y, and capacitance between the x side an
 times as much phase margin as capacitance to ground (Design failures, section Layout of the core). x, y and the supplies
 reach the DAC on separate metal3 buses with vdd between x and y.
 
-The extraction adds 911 fF of wiring. The phase margin into the switched load falls from 63.6, 66.0 and 62.1 deg
-on the schematic to 59.8, 62.5 and 58.0 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
+The bench opamp_ac loads each op-amp with the filter's own parts as they stand in its integrating phase: op-amp A
+in phase 2 and op-amp B in phase 1, with rb_tgate switches driven through rb_drv, the capacitors of an rb_caps
+instance, the latch mux and the latch's input, the estimated wire loads of rb_biquad, and for B the next stage's
+1 pF behind its sampling switch. A copy of each summing node carries the capacitors that reach it and an estimate
+of the pair's gate (0.15 pF). The loop is broken at the inverting input, so the figure is the loop gain at unity
+feedback, and each op-amp has its own bias. The bench prints gain and phase margin of A and B under their own
+names, and the rows take the worse of the two. A is always the worse, by about 0.6 deg, because CQ and C3 hang on
+v1 in phase 2.
+
+The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 66.7, 68.9 and 65.1 deg on the
+schematic to 62.8, 65.3 and 60.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
 83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``).
 
 Extraction
@@ -244,65 +264,21 @@ Numerics
 --------
 
 Every deck runs with device bypass off. The filter and trim decks integrate with Gear at xtrtol 18, and the
-strict reference for them is the same deck at xtrtol 7 (``make sim STRICT=1``). With the schematic op-amp the
-two agree as follows (``make sim``, this revision):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Step error, CI (%)
-     - Step error, strict (%)
-     - DC gain, CI (dB)
-     - DC gain, strict (dB)
-     - Run time, CI (s)
-     - Run time, strict (s)
-   * - tt, 1.8 V, 27 C
-     - 1.432
-     - 1.432
-     - -0.0048
-     - -0.0050
-     - 214
-     - 377
-   * - fs, 1.62 V, 0 C
-     - 1.413
-     - 1.413
-     - -0.0072
-     - -0.0069
-     - 201
-     - 420
-
-The trim codes, the offsets before and after trim and the calibration time are the same in both. Run times are
-for one ngspice thread with other runs beside it on the machine.
+strict reference for them is the same deck at xtrtol 7 (``make sim STRICT=1``). The numerics record compares the
+two at tt and at fs, 1.62 V, 0 C, where bypass once dropped a phase. They give the same trim codes and offsets,
+and their step errors differ by 0.001 points at most, while the strict reference takes about twice as long.
 
 Crossings
 ---------
 
-Each block's shortest bench runs outside CI at the crossings of the specification's ranges (``make
-crossings``): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at 1.62 V, fast and cold at 1.98 V,
-slow transistors with low passives and fast ones with high passives, and both skewed processes at both ends. The
-benches are opamp_ac, dac, tgate, phases, latch and trim (the search of op-amp A through the whole filter). The
-first pass, on the schematic, found the phases dead at ss and ff, 1.62 V, 70 C, and rb_phases was mended (Design
-failures, section Switches and phases). Row ``phases_hot_low_supply`` now holds that case in CI. The record below
-is the pass on this revision, with the drawn op-amp as its folded extraction.
+Each block's shortest bench and the filter run outside CI at the crossings of the specification's ranges (``make
+crossings``, about 11 minutes on 8 cores): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at
+1.62 V and fast and cold at 1.98 V (each with low and with high passives), slow transistors with low passives and
+fast ones with high passives, and both skewed processes at both ends. The benches are opamp_ac, dac, tgate,
+phases, latch, trim and filter. The first pass, on the schematic, found the phases dead at ss and ff, 1.62 V,
+70 C, and rb_phases was mended (Design failures, section Switches and phases). Row ``phases_hot_low_supply`` now
+holds that case in CI.
 
-=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
-Crossing                 Gain dB  PM deg  DNL LSB  Step mV  Gap ns  Ron kOhm  Latch ns  Vos0 mV  Vos mV  Code
-=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
-ss 1.98 V 0 C            84.3     62.1    0.046    0.290    33.3    9.1       10.0      -0.559   -0.113  30
-ss 1.62 V 70 C           82.2     62.2    0.039    0.330    42.7    40.6      13.3      -0.763   0.082   29
-ff 1.62 V 70 C           82.1     57.9    0.039    0.331    31.6    23.2      8.7       -0.774   0.084   29
-ff 1.98 V 0 C            84.2     57.5    0.046    0.290    24.0    7.2       6.3       -0.557   -0.110  30
-ss 1.62 V 0 C, low RC    82.3     57.3    0.033    0.263    35.0    61.5      13.1      -0.663   0.013   29
-ff 1.98 V 70 C, high RC  83.8     62.8    0.052    0.357    34.2    8.9       7.3       -0.691   -0.119  30
-sf 1.62 V 0 C            80.5     60.2    0.031    0.260    34.4    32.5      8.2       -0.747   -0.075  29
-fs 1.62 V 0 C            82.9     60.1    0.035    0.267    36.9    54.2      12.4      -0.629   0.055   29
-sf 1.98 V 70 C           83.7     60.3    0.050    0.354    28.9    9.6       7.5       -0.702   -0.129  30
-fs 1.98 V 70 C           83.8     60.7    0.060    0.361    32.7    10.1      10.8      -0.668   -0.114  30
-=======================  =======  ======  =======  =======  ======  ========  ========  =======  ======  ====
-
-Gain and PM are the op-amp's into its switched load (extracted), DNL and step the trim DAC's, Gap the smallest
-phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, Vos and Code the offset of op-amp A
-before and after its search and the code that the search found (trim bench, transistors with the co-simulated
-logic). Every row that these benches carry is met at every crossing. The lowest phase margin is 57.3 deg, with
-slow transistors and low passives.
+The crossings record holds every figure of the last pass, on this revision with the drawn op-amp as its folded
+extraction. Every row is met at every crossing. The lowest phase margin is 59.9 deg with slow transistors and low
+passives, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the step error stays between 1.41% and 1.44%.

@@ -84,7 +84,7 @@ simulation of the first landing.
      - serious
      - Device bypass off in every deck. The filter deck's numerics are checked against a strict reference
        (xtrtol 7) at tt and at fs, 1.62 V, 0 C.
-     - The Numerics table of the design notes (``make sim`` and ``make sim STRICT=1``).
+     - The numerics record (``make sim`` and ``make sim STRICT=1`` at both corners).
    * - Magic's extraction is one netlist line a drawn device, so each op-amp grows from 46 instances to over
        200 and a filter run takes about twice as long, which puts CI past 30 minutes.
      - serious
@@ -101,8 +101,11 @@ simulation of the first landing.
    * - The trim bench places its windows at fixed times after the release of rst_n, which a two-flop
        synchroniser would move by one period.
      - serious
-     - The trim bench will place its windows from a measured logic edge when the synchroniser lands.
-     - Not built yet; listed as open with the logic's benches.
+     - The trim bench reads the offset before trim at the first rise of cm_a, and the residual and the code in
+       the hold period that the sixth fall of cm_a starts. It stops where sel_b rises, so its length follows
+       the logic too.
+     - Rows ``trim_residual`` (every corner) and ``trim_residual_mismatch`` (8 samples); the mismatch record
+       (``make mismatch``, 100 samples).
    * - Dummies that share a diffusion with a unit's drain are extra devices on x or y, and LVS fails.
      - minor
      - Every dummy sits on its own diffusion with drain, gate and source on its rail.

@@ -163,4 +163,10 @@ Device bypass on in the filter rig
    Bypass saved about 13% of a filter run, but at fs, 1.62 V, 0 C it flipped the enable flop of rb_phases on a
    clock edge and dropped a phase. Every deck now sets ``bypass=0``. With bypass off, the CI numerics (Gear,
    xtrtol 18) and a strict reference (xtrtol 7) agree to 0.001 points of step error at tt and at fs, 1.62 V,
-   0 C (design notes, section Numerics).
+   0 C (the numerics record).
+
+Two trim runs of 100 without a figure
+   The trim bench stopped as soon as sel_b passed 0.8 V, and in two samples (sample 5 among them) the last
+   point before the stop sat between 0.8 V and 0.9 V, so the measure of sel_b's edge at half the supply found no
+   crossing and the run was void. The stop level is now 1.3 V, above half of the highest supply and below the
+   lowest.

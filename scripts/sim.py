@@ -6,16 +6,15 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
+import kit
 import step_error
 
 ROOT = Path(__file__).resolve().parents[1]
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SUPPLY = (1.62, 1.98)
-TEMPERATURE = (0.0, 70.0)
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 COSIM = ROOT / "build" / "rb_cal_cosim.so"
+FOLDED = ROOT / "build" / "layout" / "rb_opamp_folded.spice"
 CI_TOLERANCE = "set xtrtol=18"
 STRICT_TOLERANCE = "set xtrtol=7"
 SHOWN = ("code_a", "code_b", "vos_a_untrimmed_mv", "vos_b_untrimmed_mv", "vos_a_signed_mv", "vos_b_signed_mv",
@@ -26,23 +25,28 @@ class SimError(Exception):
     pass
 
 
-def check(corner, vdd, temp):
-    if corner not in PROCESSES:
-        raise SimError(f"unknown corner {corner!r}: use one of {', '.join(PROCESSES)}")
-    if not SUPPLY[0] <= vdd <= SUPPLY[1]:
-        raise SimError(f"VDD={vdd:g} is outside the supply range {SUPPLY[0]:g} to {SUPPLY[1]:g} V")
-    if not TEMPERATURE[0] <= temp <= TEMPERATURE[1]:
-        raise SimError(f"TEMP={temp:g} is outside the temperature range {TEMPERATURE[0]:g} to {TEMPERATURE[1]:g} C")
+def circuits_text(schematic):
+    """rb_biquad with absolute includes, and the op-amp as the folded extraction unless schematic is set."""
+    text = (ROOT / "circuits" / "rb_biquad.spice").read_text()
+    opamp = ROOT / "circuits" / "rb_opamp.spice"
+    if not schematic:
+        if not FOLDED.is_file():
+            raise SimError(f"{FOLDED.relative_to(ROOT)} is missing: run 'make layout', or give SCHEMATIC=1")
+        opamp = FOLDED
+    if text.count(".include rb_opamp.spice") != 1:
+        raise SimError("circuits/rb_biquad.spice has no single '.include rb_opamp.spice' line")
+    text = text.replace(".include rb_opamp.spice", f".include {opamp}")
+    return text.replace(".include rb_", f".include {ROOT / 'circuits'}/rb_")
 
 
-def deck_text(corner, vdd, temp, strict=False):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit or not (Path(kit) / LIBRARY).is_file():
-        raise SimError(f"the kit's models are not at $PDK_ROOT/{LIBRARY} (PDK_ROOT={kit!r})")
+def deck_text(corner, rc, vdd, temp, strict=False, schematic=False):
     if not COSIM.is_file():
         raise SimError(f"{COSIM.relative_to(ROOT)} is missing: run 'make build' first")
     # The rig goes in whole, because ngspice itself leaves $ROOT in the co-simulation model unexpanded.
-    rig = (ROOT / "benches" / "rig.inc").read_text().replace(".include ../", f".include {ROOT}/")
+    rig = (ROOT / "benches" / "rig.inc").read_text()
+    if rig.count(".include ../circuits/rb_biquad.spice") != 1:
+        raise SimError("benches/rig.inc has no single '.include ../circuits/rb_biquad.spice' line")
+    rig = rig.replace(".include ../circuits/rb_biquad.spice", circuits_text(schematic))
     bench = (ROOT / "benches" / "filter.sp").read_text().split("\n", 1)[1].replace(".include rig.inc", rig)
     bench = bench.replace("$ROOT", str(ROOT))
     # The strict reference checks the numerics of the CI deck: Gear at the truncation tolerance that SPICE uses by
@@ -51,8 +55,8 @@ def deck_text(corner, vdd, temp, strict=False):
         if bench.count(CI_TOLERANCE) != 1:
             raise SimError(f"benches/filter.sp has no single '{CI_TOLERANCE}' line to tighten")
         bench = bench.replace(CI_TOLERANCE, STRICT_TOLERANCE)
-    return (f"* redbiquad filter at {corner}, {vdd:g} V, {temp:g} C\n"
-            f'.lib "{Path(kit) / LIBRARY}" {corner}\n.temp {temp:g}\n.param vdd={vdd:g}\n{bench}')
+    return (f"* redbiquad filter at {corner}, RC {rc}, {vdd:g} V, {temp:g} C\n"
+            f"{kit.header(corner, rc)}.temp {temp:g}\n.param vdd={vdd:g}\n{bench}")
 
 
 def figures(log):
@@ -86,20 +90,27 @@ def plot(table, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="process: tt, ss, ff, sf or fs")
+    parser.add_argument("--rc", default="", help="passives: typical, high or low (default high at ss, low at ff)")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--strict", action="store_true", help="strict reference numerics (xtrtol 7)")
+    parser.add_argument("--schematic", action="store_true", help="the op-amp's schematic in place of its extraction")
     args = parser.parse_args(argv)
     try:
-        check(args.corner, args.vdd, args.temp)
-        folder = ROOT / "build" / "sim" / f"{args.corner}_{args.vdd:g}V_{args.temp:g}C{'_strict' * args.strict}"
+        rc = kit.conditions(args.corner, args.rc, args.vdd, args.temp)
+        netlist = "schematic" if args.schematic else "extracted"
+        folder = ROOT / "build" / "sim" / (f"{args.corner}_{rc}_{args.vdd:g}V_{args.temp:g}C_{netlist}"
+                                           f"{'_strict' * args.strict}")
+        deck = deck_text(args.corner, rc, args.vdd, args.temp, args.strict, args.schematic)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (folder / "filter.sp").write_text(deck_text(args.corner, args.vdd, args.temp, args.strict))
+        (folder / "filter.sp").write_text(deck)
+        started = time.monotonic()
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        seconds = time.monotonic() - started
         text = (folder / "run.log").read_text(errors="replace")
         if done.returncode or re.search(r"(?m)^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text):
             raise SimError(f"ngspice failed; see {folder / 'run.log'}")
@@ -110,13 +121,15 @@ def main(argv=None):
         inputs, outputs = step_error.sample_periods(waves, step_error.step_time_from_log(folder / "run.log"))
         error, gain, _ = step_error.step_figures(inputs, outputs)
         step_error.write_table(folder / "step.txt", inputs, outputs)
-        plot(folder / "step.txt", folder / "step.png", f"redbiquad step response, {args.corner}, {args.vdd:g} V, {args.temp:g} C (schematic)")
-    except (SimError, step_error.MeasureError) as problem:
+        where = "op-amps extracted" if netlist == "extracted" else "schematic"
+        plot(folder / "step.txt", folder / "step.png",
+             f"redbiquad step response, {args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C ({where})")
+    except (kit.KitError, SimError, step_error.MeasureError) as problem:
         print(f"make sim: {problem}", file=sys.stderr)
         return 2
 
     numerics = "strict reference, xtrtol 7" if args.strict else "CI numerics, xtrtol 18"
-    print(f"redbiquad filter, schematic, {args.corner}, {args.vdd:g} V, {args.temp:g} C, {numerics}")
+    print(f"redbiquad filter, {where}, {args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C, {numerics}")
     print()
     print("| Op-amp | Trim code | Offset before trim (mV) | Residual after trim (mV) |")
     print("|---|---|---|---|")
@@ -127,6 +140,7 @@ def main(argv=None):
     print(f"calibration periods {values['cal_periods']:.1f}, supply power {values['power_uw']:.3f} uW, "
           f"output excursion after run {values['run_excursion_mv']:.2f} mV")
     print(f"step error {error:.3f} % of the step, DC gain {gain:.4f} dB")
+    print(f"ngspice run time {seconds:.0f} s on one thread")
     print()
     print("Step response, every 5th period (mV, referred to the level before the step):")
     print("| Period | vin | vout | ideal |")

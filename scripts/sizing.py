@@ -16,11 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
+import kit as kit_files
+
 ROOT = Path(__file__).resolve().parent.parent
 
-CORNERS = ("tt", "ss", "ff")
-VDD_RANGE = (1.62, 1.98)
-TEMP_RANGE = (0.0, 70.0)
 
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
@@ -64,22 +63,22 @@ class SizingError(Exception):
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", required=True, help="kit section: tt, ss or ff")
+    parser.add_argument("--corner", required=True, help="process: tt, ss, ff, sf or fs")
+    parser.add_argument("--rc", default="", help="passives: typical, high or low (default high at ss, low at ff)")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V, 1.62 to 1.98")
     parser.add_argument("--temp", type=float, required=True, help="temperature in C, 0 to 70")
-    parser.add_argument("--out", help="run folder (default build/sizing/CORNER_VDDv_TEMPc)")
+    parser.add_argument("--out", help="run folder (default build/sizing/CORNER_RC_VDDv_TEMPc)")
     args = parser.parse_args(argv)
-    check_conditions(args.corner, args.vdd, args.temp)
+    args.rc = check_conditions(args.corner, args.vdd, args.temp, args.rc)
     return args
 
 
-def check_conditions(corner, vdd, temp):
-    if corner not in CORNERS:
-        raise SizingError(f"unknown corner '{corner}': use one of {', '.join(CORNERS)}")
-    if not (np.isfinite(vdd) and VDD_RANGE[0] <= vdd <= VDD_RANGE[1]):
-        raise SizingError(f"supply {vdd} V is outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
-    if not (np.isfinite(temp) and TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]):
-        raise SizingError(f"temperature {temp} C is outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+def check_conditions(corner, vdd, temp, rc=""):
+    """The passives corner, after checking the conditions against the specification's ranges."""
+    try:
+        return kit_files.conditions(corner, rc, vdd, temp)
+    except kit_files.KitError as error:
+        raise SizingError(str(error)) from None
 
 
 # kit model files
@@ -400,11 +399,14 @@ def hand_sizing(kit, sizes, passives):
 
 # simulation
 
-def opamp_deck(kit, corner, vdd, temp):
+def opamp_deck(corner, rc, vdd, temp):
     circuits = ROOT / "circuits"
+    try:
+        models = kit_files.header(corner, rc)
+    except kit_files.KitError as error:
+        raise SizingError(str(error)) from None
     return f"""* rb_opamp operating point in unity gain at vcm
-.lib {kit / 'sky130.lib.spice'} {corner}
-.include {circuits / 'rb_bias.spice'}
+{models}.include {circuits / 'rb_bias.spice'}
 .include {circuits / 'rb_opamp.spice'}
 .temp {temp}
 vdd vdd 0 {vdd}
@@ -438,7 +440,7 @@ def device_path(instance, name, flavour):
 OP_FIELDS = ("id", "gm", "gds", "vgs", "vds", "vdsat", "vth")
 
 
-def simulate(kit, corner, vdd, temp, run_dir, sizes):
+def simulate(corner, rc, vdd, temp, run_dir, sizes):
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     rows = [("xdut", name, sizes["opamp"][name]["flavour"]) for name in OPAMP_DEVICES]
@@ -447,7 +449,7 @@ def simulate(kit, corner, vdd, temp, run_dir, sizes):
     for instance, name, flavour in rows:
         path = device_path(instance, name, flavour)
         prints.append("print " + " ".join(f"{path}[{field}]" for field in OP_FIELDS))
-    deck = opamp_deck(kit, corner, vdd, temp).replace("{devices}", "\n".join(prints))
+    deck = opamp_deck(corner, rc, vdd, temp).replace("{devices}", "\n".join(prints))
     (run_dir / "opamp_op.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "opamp_op.sp"], cwd=run_dir, capture_output=True, text=True)
     (run_dir / "run.log").write_text(done.stdout + done.stderr)
@@ -522,14 +524,15 @@ def main(argv=None):
             "rb_trimdac": device_sizes(ROOT / "circuits" / "rb_trimdac.spice"),
         }
         passives = passive_sizes(ROOT / "circuits" / "rb_opamp.spice")
-        label = f"{args.corner}, {args.vdd:g} V, {args.temp:g} C"
-        run_dir = Path(args.out) if args.out else ROOT / "build" / "sizing" / f"{args.corner}_{args.vdd:.2f}v_{args.temp:g}c"
+        label = f"{args.corner}, RC {args.rc}, {args.vdd:g} V, {args.temp:g} C"
+        run_dir = Path(args.out) if args.out else (ROOT / "build" / "sizing" /
+                                                   f"{args.corner}_{args.rc}_{args.vdd:.2f}v_{args.temp:g}c")
         print(f"rb_opamp sizing, operating point at {label}")
         print("")
         hand_lines, hand = hand_sizing(kit, sizes["opamp"], passives)
         print("\n".join(hand_lines))
         print("")
-        table, nodes = simulate(kit, args.corner, args.vdd, args.temp, run_dir, sizes)
+        table, nodes = simulate(args.corner, args.rc, args.vdd, args.temp, run_dir, sizes)
         lines, _ = operating_point_lines(table, nodes, hand, sizes, label)
         print("\n".join(lines))
         print("")

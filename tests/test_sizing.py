@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "sizing.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
 spec = importlib.util.spec_from_file_location("sizing", SCRIPT)
 sizing = importlib.util.module_from_spec(spec)
@@ -59,8 +60,16 @@ def test_missing_and_garbled_arguments_fail(tmp_path):
 
 
 def test_range_ends_are_accepted():
-    for corner, vdd, temp in (("ss", 1.62, 0.0), ("ff", 1.98, 70.0), ("tt", 1.8, 27.0)):
+    for corner, vdd, temp in (("ss", 1.62, 0.0), ("ff", 1.98, 70.0), ("tt", 1.8, 27.0), ("sf", 1.8, 27.0)):
         sizing.check_conditions(corner, vdd, temp)
+    assert sizing.check_conditions("ss", 1.62, 0.0) == "high"
+    assert sizing.check_conditions("ff", 1.98, 70.0, "high") == "high"
+
+
+def test_unknown_passives_fail(tmp_path):
+    done = run("--corner", "tt", "--rc", "nokit", "--vdd", "1.8", "--temp", "27", "--out", str(tmp_path))
+    assert done.returncode != 0
+    assert "unknown RC corner" in done.stderr
 
 
 def test_missing_kit_fails(tmp_path):

@@ -56,8 +56,8 @@ at ten crossings of the ranges (design notes, section Crossings), where every ro
 
 ![Step response at tt](doc/step_tt.png)
 
-The plot is written by `make sim` (tt, 1.8 V, 27 C, schematic op-amps) and copied here. Most of the step error is the
-loop's own departure from the bilinear Butterworth: with ideal capacitors and op-amps it is already 1.42% of the
+The plot is written by `make sim` (tt, 1.8 V, 27 C, op-amps extracted, step error 1.41%) and copied here. Most of
+the step error is the loop's own departure from the bilinear Butterworth: with ideal capacitors and op-amps it is already 1.42% of the
 step (design notes, section Filter).
 
 ## Op-amp sizing
@@ -93,12 +93,18 @@ make test                              # pytest, then signoff run on signoff/rb_
 ```
 
 `make sim` prints the trim codes, the offsets before and after trim, and the step response as a table, and writes
-a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, VDD 1.62 to 1.98 V and TEMP 0 to 70 C, and STRICT=1 runs the
-strict numerical reference (xtrtol 7). It simulates the op-amp's schematic. `make sizing` takes the same three
-variables. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
-ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot, and
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (about 5 minutes
-on 8 cores).
+a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, RC is typical, high or low (by default high at ss, low at
+ff and typical otherwise, as the sign-off corners pair them), VDD 1.62 to 1.98 V and TEMP 0 to 70 C, so `make sim
+CORNER=ss VDD=1.62 TEMP=0` is the sign-off corner ss_cold. The op-amps are the folded extraction of the drawn core,
+as in sign-off, unless SCHEMATIC=1 is given, and STRICT=1 runs the strict numerical reference (xtrtol 7).
+`make sizing` takes the same CORNER, RC, VDD and TEMP and reads the op-amp's schematic. `make build` builds the
+co-simulation library of the calibration logic (build/rb_cal_cosim.so) with ngspice's vlnggen and Verilator, and
+the layout (`make layout`). `make layout-png` redraws the layout plot.
+
+Two longer runs write records to doc/records/. `make crossings` runs each block's shortest bench and the filter at
+the crossings of the specification's ranges (about 11 minutes on 8 cores), and `make mismatch` runs the trim bench
+over 100 mismatch samples at tt (about 5 minutes on 8 cores). The numerics record compares the filter deck with
+its strict reference.
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit
 under PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout module for `make layout-png`),
@@ -115,7 +121,8 @@ failed is on the list of open items, signoff/pending, which CI prints.
 | layout/ | the Magic scripts that draw the core |
 | benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic), and the crossings configuration |
 | rtl/ | rb_cal, the calibration search, and its d_cosim wrapper |
-| scripts/ | the step-error measurement, `make sim`, `make sizing`, the folding of the extraction and the layout plot |
+| scripts/ | the step-error and worst-op-amp measurements, `make sim`, `make sizing`, the folding of the extraction, the layout plot and the record writers |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
-| doc/ | design notes, the design review's cases, design failures, the step plot from `make sim` and the layout plot |
+| doc/ | design notes, the design review's cases, design failures, the step plot from `make sim`, the layout plot and the trim code histogram |
+| doc/records/ | the records of the longer runs: numerics, crossings and mismatch |
