@@ -19,13 +19,13 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of this revision: `signoff run signoff/rb_opamp.toml`
+Every figure below comes from one run of CI on a clean clone of this revision's code (590 s on 8 cores): `signoff run signoff/rb_opamp.toml`
 gave SIGNOFF PASS, and `signoff run signoff/redbiquad.toml` gave SIGNOFF OPEN, with the model, the logic's own
 benches and its flow still open. The op-amps are simulated from their extracted layout (capacitance only, folded
 into kit devices with m and mult), and every other block from its schematic with junction areas and estimated wire
 loads. The corners are the specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with
 high resistors and capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The limits are the
-specification's, except the last six rows, which are the project's own.
+specification's, except the last eight rows, which are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -37,22 +37,30 @@ specification's, except the last six rows, which are the project's own.
 | power (uW) | at most 4, tt only | 3.41 | | |
 | dc_gain (dB) | -0.25 to 0.25 | -0.008 | -0.008 | -0.004 |
 | function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 |
-| opamp_gain, extracted (dB) | at least 66 | 83.5 | 82.3 | 83.8 |
-| opamp_pm, extracted (deg) | at least 55 | 59.8 | 62.5 | 58.0 |
+| opamp_gain, extracted, worse of A and B (dB) | at least 66 | 83.5 | 82.3 | 83.8 |
+| opamp_pm, extracted, worse of A and B (deg) | at least 55 | 62.8 | 65.3 | 60.9 |
 | dac_dnl (LSB) | at most 0.5 | 0.042 | 0.033 | 0.052 |
 | phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 |
 | phases_hot_low_supply, at 1.62 V and 70 C (ns) | at least 10 | 36.3 | 42.7 | 31.6 |
 | switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 |
+| trim_residual, op-amp A after its search alone (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
+| trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | |
 | latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 |
 | run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 |
 
 The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its phase margin on
-Magic's own extraction is the same as above. Before trim the offsets are -0.63 mV (A) and -0.76 mV (B) at tt, and
-the search ends on code 29 for both. The op-amp's unity-gain frequency into its switched load is 174 kHz at tt,
-and one trim step is 0.30 mV at tt, 0.26 mV at ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the
-codes run from 21 to 35. The output noise (stretch row) and the attenuation at 1 kHz, which reads the model, have
-no bench yet, and signoff/pending lists every open item with its reason. Each block's shortest bench was also run
-at ten crossings of the ranges (design notes, section Crossings), where every row that those benches carry is met.
+Magic's own extraction is the same as above. Op-amp A is the worse of the two in both op-amp rows, by 0.6 deg of
+phase margin, because its load in phase 2 carries CQ and C3. Before trim the offsets are -0.63 mV (A) and
+-0.76 mV (B) at tt, and the search ends on code 29 for both. The op-amp's unity-gain frequency into its switched
+load is 177 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV at ss_cold and 0.36 mV at ff_hot. Over the 8
+mismatch samples the codes run from 21 to 35. The output noise (stretch row) and the attenuation at 1 kHz, which
+reads the model, have no bench yet, and signoff/pending lists every open item with its reason.
+
+Two longer runs outside CI back these figures. Over 100 mismatch samples at tt (`make mismatch`) the worst residual
+of op-amp A after its search is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and the codes
+run from 18 to 39, none at either end of the range. At twelve crossings of the ranges (`make crossings`) every row
+is met, with a lowest phase margin of 59.9 deg at ss, 1.62 V, 0 C with low passives and step errors of 1.41% to
+1.44%. Both records are in doc/records/, with the numerics record of the filter deck.
 
 ![Step response at tt](doc/step_tt.png)
 
