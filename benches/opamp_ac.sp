@@ -5,6 +5,7 @@
 .include ../circuits/rb_drv.spice
 .include ../circuits/rb_caps.spice
 .include ../circuits/rb_latch.spice
+.include loads.inc
 
 .option bypass=0
 
@@ -46,51 +47,10 @@ lfb_a v1 inn_a 1e12
 cinj_a inn_a ac 1
 
 * load of A in phase 2
-* sa is a copy of A's summing node: CintA and CQ from v1, Cin from vcm, Cfb from vout, which sits still at
-* vcm in this phase. The pair's gate in weak inversion is an estimate.
-xcaps_a nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 vcm vcm 0 rb_caps
-xsw_in1 vdd 0 vcm nin_b off offb rb_tgate
-xsw_in2 vdd 0 vcm nin_b on onb rb_tgate
-xsw_in3 vdd 0 vcm nin_t off offb rb_tgate
-xsw_in4 vdd 0 sa nin_t on onb rb_tgate
-xsw_fb1 vdd 0 vcm nfb_b on onb rb_tgate
-xsw_fb2 vdd 0 vcm nfb_b off offb rb_tgate
-xsw_fb3 vdd 0 vcm nfb_t off offb rb_tgate
-xsw_fb4 vdd 0 sa nfb_t on onb rb_tgate
-xsw_q1 vdd 0 v1 nq_b on onb rb_tgate
-xsw_q2 vdd 0 vcm nq_b off offb rb_tgate
-xsw_q3 vdd 0 vcm nq_t off offb rb_tgate
-xsw_q4 vdd 0 sa nq_t on onb rb_tgate
-xsw_31 vdd 0 v1 n3_b on onb rb_tgate
-xsw_32 vdd 0 vcm n3_b off offb rb_tgate
-xsw_33 vdd 0 vcm n3_t on onb rb_tgate
-xsw_34 vdd 0 vcm n3_t off offb rb_tgate
-xclr_in_b vdd 0 vcm nin_b off offb rb_tgate
-xclr_in_t vdd 0 vcm nin_t off offb rb_tgate
-xclr_fb_b vdd 0 vcm nfb_b off offb rb_tgate
-xclr_fb_t vdd 0 vcm nfb_t off offb rb_tgate
-xclr_q_b vdd 0 vcm nq_b off offb rb_tgate
-xclr_q_t vdd 0 vcm nq_t off offb rb_tgate
-xclr_3_b vdd 0 vcm n3_b off offb rb_tgate
-xclr_3_t vdd 0 vcm n3_t off offb rb_tgate
-xfba vdd 0 v1 sa off offb rb_tgate
-xcma vdd 0 vcm sa off offb rb_tgate
-xmux_a vdd 0 v1 latin on onb rb_tgate
-xmux_b vdd 0 vcm latin off offb rb_tgate
-xlatch vdd 0 latin vcm off q rb_latch
+* sa is a copy of A's summing node, with an estimate of the pair's gate in weak inversion.
+xload_a vdd 0 v1 sa vcm on onb off offb load_a
 csa_gate sa 0 0.15p
 rsa sa vcm 1e12
-cw_sa sa 0 5f
-cw_v1 v1 0 20f
-cw_latin latin 0 5f
-cw_nin_b nin_b 0 5f
-cw_nin_t nin_t 0 5f
-cw_nfb_b nfb_b 0 5f
-cw_nfb_t nfb_t 0 5f
-cw_nq_b nq_b 0 5f
-cw_nq_t nq_t 0 5f
-cw_n3_b n3_b 0 5f
-cw_n3_t n3_t 0 5f
 
 * op-amp B under test, with its own bias
 vmeas_b vdd vdd_b 0
@@ -102,37 +62,10 @@ lfb_b vout inn_b 1e12
 cinj_b inn_b ac 1
 
 * load of B in phase 1
-* sb is a copy of B's summing node: CintB from vout and C3 from vcm. v1 sits still at vcm in this phase.
-* vout also drives the next stage, 1 pF sampled on phase 1.
-xcaps_b vcm vcm mfb_t mfb_b m3_t m3_b vcm vcm vcm vcm sb vout 0 rb_caps
-xsw_b_fb1 vdd 0 vout mfb_b off offb rb_tgate
-xsw_b_fb2 vdd 0 vcm mfb_b on onb rb_tgate
-xsw_b_fb3 vdd 0 vcm mfb_t on onb rb_tgate
-xsw_b_fb4 vdd 0 vcm mfb_t off offb rb_tgate
-xsw_b_31 vdd 0 vcm m3_b off offb rb_tgate
-xsw_b_32 vdd 0 vcm m3_b on onb rb_tgate
-xsw_b_33 vdd 0 vcm m3_t off offb rb_tgate
-xsw_b_34 vdd 0 sb m3_t on onb rb_tgate
-xclr_b_fb_b vdd 0 vcm mfb_b off offb rb_tgate
-xclr_b_fb_t vdd 0 vcm mfb_t off offb rb_tgate
-xclr_b_3_b vdd 0 vcm m3_b off offb rb_tgate
-xclr_b_3_t vdd 0 vcm m3_t off offb rb_tgate
-xfbb vdd 0 vout sb off offb rb_tgate
-xcmb vdd 0 vcm sb off offb rb_tgate
-xmux_b_b vdd 0 vout latin_b off offb rb_tgate
-xmux_b_a vdd 0 vcm latin_b on onb rb_tgate
-xnext_sample vdd 0 vout next_in on onb rb_tgate
-xnext_dump vdd 0 vcm next_in off offb rb_tgate
-xnext_cap next_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* sb is a copy of B's summing node, with an estimate of the pair's gate in weak inversion.
+xload_b vdd 0 vout sb vcm on onb off offb load_b
 csb_gate sb 0 0.15p
 rsb sb vcm 1e12
-cw_sb sb 0 5f
-cw_vout vout 0 20f
-cw_latin_b latin_b 0 5f
-cw_mfb_b mfb_b 0 5f
-cw_mfb_t mfb_t 0 5f
-cw_m3_b m3_b 0 5f
-cw_m3_t m3_t 0 5f
 
 .control
 set num_threads=1

@@ -282,3 +282,46 @@ holds that case in CI.
 The crossings record holds every figure of the last pass, on this revision with the drawn op-amp as its folded
 extraction. Every row is met at every crossing. The lowest phase margin is 59.9 deg with slow transistors and low
 passives, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the step error stays between 1.41% and 1.44%.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the output noise is an estimate, made by the noise bench from three
+kinds of term. The deck (benches/noise.sp) runs .noise on each op-amp closed through its own integrating-phase
+capacitors and switches (A in phase 2, B in phase 1, the loads of bench opamp_ac), and measures each capacitor of
+an rb_caps instance at the corner. Its post script (scripts/noise_estimate.py) folds the results through the
+loop's own difference equations, with an error e on a summing node entering its integrator as k e[n] - e[n-1]
+(k is one plus the switched capacitance over Cint, because the integrating capacitor holds its charge through the
+other phase) and a charge entering as itself. The terms are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - tt (uV rms, 0.5 to 250 Hz)
+   * - op-amp A, op-amp B
+     - input-referred .noise density over the band, which at low frequency reaches the output with the offset
+       gains 3.4 and 1.4
+     - 55.0, 24.4
+   * - sampled A, sampled B
+     - output noise above half the clock, referred to the summing node, sampled once a period and folded into
+       0 to 16.4 kHz as white noise
+     - 70.8, 37.8
+   * - kT/C
+     - 2kT C a period for each switched capacitor (Cin, Cfb and CQ into A, C3 into B)
+     - 35.4
+   * - sum
+     - root sum of squares
+     - 106.4
+
+The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 101.8 uV
+at ss_cold and 117.0 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. kT/C alone
+gives 35 uV, as the plan foresaw, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
+at tt, nearly all flicker noise, and the loop passes it to the output like an offset, three and a half times over
+for A. Their wideband noise, about 180 uV rms on each summing node, folds into the band with the same gains. The
+poly resistor Rz makes its thermal noise in .noise (a lone res_high_po of Rz's size at tt reads 38.7 nV/sqrt(Hz), which is 4kTR for its 90.5 kOhm). The sampled
+terms take the op-amp's whole output noise as an error of the summing node, which is pessimistic above the loop's
+bandwidth, and they take the error at the end of the hold phase to be as large as at the end of the integrating
+phase.
+
