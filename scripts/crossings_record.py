@@ -2,11 +2,11 @@
 """Record of the crossings run (make crossings): each bench's figures at every crossing."""
 
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+import run_log
 
 # (bench, figure, column heading, decimals)
 BLOCK_COLUMNS = (
@@ -44,16 +44,10 @@ def read_figure(run, name):
     text = log.read_text(errors="replace")
     if (run / "post.log").is_file():
         text += "\n" + (run / "post.log").read_text(errors="replace")
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        return None, f"no {name} in {run}"
     try:
-        value = float(found[-1])
-    except ValueError:
-        return None, f"{name} reads {found[-1]!r} in {run}"
-    if not math.isfinite(value):
-        return None, f"{name} reads {found[-1]!r} in {run}"
-    return value, None
+        return run_log.figure(text, name), None
+    except run_log.FigureError as problem:
+        return None, f"{problem} in {run}"
 
 
 def crossings(config):

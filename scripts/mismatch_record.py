@@ -2,11 +2,12 @@
 """Record of the trim bench over many mismatch samples (make mismatch): residuals, offsets before trim, codes."""
 
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
+
+import run_log
 
 LIMIT_MV = 0.6
 CODES = 64
@@ -27,15 +28,10 @@ def read_sample(log):
         return None, f"ngspice reports '{error.group(0)[:80]}'"
     values = {}
     for name in FIGURES:
-        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-        if not found:
-            return None, f"no {name} in run.log"
         try:
-            values[name] = float(found[-1])
-        except ValueError:
-            return None, f"{name} reads {found[-1]!r}"
-        if not math.isfinite(values[name]):
-            return None, f"{name} reads {found[-1]!r}"
+            values[name] = run_log.figure(text, name)
+        except run_log.FigureError as problem:
+            return None, f"{problem} in run.log"
     code = values["trim_code"]
     if code != int(code) or not 0 <= code < CODES:
         return None, f"trim_code reads {code:g}"

@@ -4,11 +4,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import run_log
 
 CLOCK_HZ = 32768.0
 BAND_HZ = (0.5, 250.0)
@@ -49,15 +50,12 @@ def read_capacitors(text):
     """The array's capacitors in farads, from the 'name = number' lines (fF) of the deck's log."""
     values = {}
     for name in CAPACITORS:
-        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-        if not found:
-            raise EstimateError(f"the log has no line '{name} = number'")
         try:
-            value = float(found[-1])
-        except ValueError:
-            raise EstimateError(f"{name} reads {found[-1]!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise EstimateError(f"{name} reads {found[-1]!r}")
+            value = run_log.figure(text, name)
+        except run_log.FigureError as problem:
+            raise EstimateError(f"the log has {problem}") from None
+        if value <= 0:
+            raise EstimateError(f"{name} reads {value:g}")
         values[name[:-3]] = value * 1e-15
     return values
 

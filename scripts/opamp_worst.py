@@ -2,11 +2,11 @@
 """The worse of the two op-amps of the opamp_ac bench, for the gain and phase margin rows."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+import run_log
 
 FIGURES = ("gain", "pm")
 UNITS = {"gain": "db", "pm": "deg"}
@@ -17,17 +17,10 @@ class MeasureError(Exception):
 
 
 def read_figure(text, name):
-    """The last value printed as 'name = number' in an ngspice log."""
-    found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise MeasureError(f"the log has no line '{name} = number'")
     try:
-        value = float(found[-1])
-    except ValueError:
-        raise MeasureError(f"{name} reads {found[-1]!r}, not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} reads {found[-1]!r}")
-    return value
+        return run_log.figure(text, name)
+    except run_log.FigureError as problem:
+        raise MeasureError(f"the log has {problem}") from None
 
 
 def worst(text):

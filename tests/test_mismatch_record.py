@@ -64,9 +64,9 @@ def test_record_command_exits_non_zero_on_a_miss(tmp_path):
 
 @pytest.mark.parametrize("text, reason", [
     ("trim_untrimmed_mv = 1\ntrim_signed_mv = 0.1\ntrim_vos_mv = 0.1\n", "no trim_code in run.log"),
-    (run_log(1, 0.1, 20).replace("2.000000e+01", "failed"), "trim_code reads 'failed'"),
+    (run_log(1, 0.1, 20).replace("2.000000e+01", "failed"), "trim_code reads 'failed' in run.log"),
     (run_log(1, 0.1, 20).replace("2.000000e+01", "2.050000e+01"), "trim_code reads 20.5"),
-    (run_log(float("nan"), 0.1, 20), "trim_untrimmed_mv reads 'nan'"),
+    (run_log(float("nan"), 0.1, 20), "trim_untrimmed_mv reads 'nan' in run.log"),
     ("Error: measure  t_next  when(WHEN) : out of interval\n" + run_log(1, 0.1, 20),
      "ngspice reports 'Error: measure  t_next  when(WHEN) : out of interval'"),
 ])
