@@ -282,3 +282,121 @@ holds that case in CI.
 The crossings record holds every figure of the last pass, on this revision with the drawn op-amp as its folded
 extraction. Every row is met at every crossing. The lowest phase margin is 59.9 deg with slow transistors and low
 passives, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the step error stays between 1.41% and 1.44%.
+
+Logic flow
+----------
+
+``scripts/flow.py`` takes rb_cal through the kit's stock OpenROAD-flow-scripts flow on sky130hd, from the RTL
+to a routed, filled block, and then times the routed block on its own. The design configuration and constraints
+are flow/config.mk and flow/rb_cal.sdc. The flow and the script read only the top name and the ports, so a change
+inside rb_cal needs no change here. Yosys reads the SystemVerilog through its built-in read_slang
+(``SYNTH_HDL_FRONTEND = slang``). The run lives in $SIGNOFF_DIR/orfs under signoff, or in build/flow/orfs when
+the script is run by hand, and never in $FLOW_HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Platform
+     - sky130hd, NUM_CORES = 2
+   * - Repair corners (CORNERS = slow fast)
+     - slow: ss_100C_1v60, fast: ff_n40C_1v95, from the kit's sky130_fd_sc_hd Liberty
+   * - HOLD_SLACK_MARGIN
+     - 0.2 ns
+   * - OR_SEED
+     - 7
+   * - Floorplan
+     - CORE_UTILIZATION 30%, CORE_MARGIN 4 um, PLACE_DENSITY 0.55, which gives an 86.9 um square die
+   * - Synthesis
+     - ABC's area script, with ABC_CLOCK_PERIOD_IN_PS set, because the flow's own reading of the SDC misses a period
+       given through a variable
+
+The two corners bracket the specification's 1.62 to 1.98 V and 0 to 70 C, and are signoff's own defaults for
+sky130hd. The constraints describe the analog around the logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Reason
+   * - clk
+     - 30517.578125 ns (32.768 kHz)
+     - the filter clock
+   * - cmp
+     - input delay 2 ns min, 500 ns max
+     - the latch answers within a few hundred ns of latch_clk (row ``latch_decision``, at most 100 ns), and never
+       before latch_clk has left the logic
+   * - rst_n
+     - 100 ns max delay from the port, no removal check
+     - the chip's reset is asynchronous to clk, so only the reset net's own delay is bounded
+   * - every output
+     - 5 fF load, settled within 100 ns of the clock edge (output delay of the period less 100 ns)
+     - each drives one rb_drv input (about 3 fF of gate and its wire)
+   * - every input
+     - driven by sky130_fd_sc_hd__buf_2
+     - a small driver
+
+After routing the script opens the routed block in a fresh OpenROAD session for each corner, with only that
+corner's Liberty loaded, the flow's extracted parasitics (OpenRCX with the platform's one set of rules) and the
+SDC above. check_setup must find no unconstrained path, and then the worst setup and hold slacks are read with
+``set_timing_derate -early 0.95`` and ``-late 1.05``. The detailed router's violation count comes from the flow's
+own metrics. A missing tool, a failed step or a report that can't be read stops the script with an error, and no
+figure is printed.
+
+``signoff sim signoff/redbiquad.toml flow`` gave these figures in 75 s on 2 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, 5% derate
+     - 97.74 ns
+     - 99.25 ns
+   * - Worst hold slack, 5% derate
+     - 0.878 ns
+     - 0.283 ns
+   * - Router violations
+     - 0
+     -
+
+The setup slack is the 100 ns output budget less about 2 ns, so the logic itself has the whole 30.5 us period
+to spare. The hold slack is set by a state flop feeding itself through two gates. The block has 332 cells
+(75 of them well taps, 37 flops, 8 in the clock tree) on 2304.7 um2.
+
+The logic's power comes from OpenSTA's report_power in the flow's final report, which assumes its default
+activity: every input other than clk toggles 0.1 times a clock period with a duty of 0.5, the toggles spread
+through the logic and the flops, and the clock net toggles twice a period. The script also reads the routed block
+at typical (tt_025C_1v80, the flow's own Liberty), once with that activity and once with every input held still,
+which is the state after calibration, where only the clock runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Activity
+     - Power
+   * - slow, 1.60 V, 100 C (flow's report)
+     - OpenSTA's default
+     - 1570 nW, 95% of it leakage
+   * - fast, 1.95 V, -40 C (flow's report)
+     - OpenSTA's default
+     - 238 nW
+   * - typical, 1.8 V, 25 C
+     - OpenSTA's default
+     - 105.3 nW
+   * - typical, 1.8 V, 25 C
+     - clock only
+     - 98.4 nW
+
+With only the clock running, 48.4 nW of the typical figure is the clock tree and 49.5 nW the flops' clock pins,
+and leakage is about 1 nW. The slow figure is at 100 C, 30 C above the specification's range, so its leakage is
+an upper bound. The logic draws no current in the transistor benches, where it is co-simulated, so the filter's
+``power`` row does not include these 98 nW.
+
+The script prints the figures as setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
+hold_slack_fast_ns and route_violations, which rows ``flow_setup_slow`` to ``flow_route`` hold, and as
+power_slow_nw, power_fast_nw, power_tt_nw, power_tt_idle_nw, cells and area_um2, which no row holds.

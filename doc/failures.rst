@@ -170,3 +170,21 @@ Two trim runs of 100 without a figure
    point before the stop sat between 0.8 V and 0.9 V, so the measure of sel_b's edge at half the supply found no
    crossing and the run was void. The stop level is now 1.3 V, above half of the highest supply and below the
    lowest.
+
+Logic flow
+----------
+
+Slacks of 0.0000 ns in the first post-route timing session
+   ``sta::worst_slack_cmd`` returns seconds, and formatting that with four decimals printed zero at both corners.
+   The session now prints each slack through ``sta::format_time``, in the Liberty's ns.
+
+No power of the fast corner in the first parse of the flow's report
+   The final report carries a line "Corner: NAME" in every timing path as well as above each power table, so the
+   parser took a path's corner line for a table and found no Total row under it. Only a corner line directly
+   followed by the power table's header counts now, and the case in tests/cases/flow_finish.rpt keeps a path's
+   corner line ahead of the tables.
+
+KLayout settings written to /.klayout in a run with HOME empty
+   The flow's GDS step runs KLayout, which makes its settings folder in the home folder, and with HOME empty
+   that was the root of the file system. The script gives the flow's tools a home folder and a Qt run-time
+   folder of their own inside the run folder.

@@ -121,6 +121,10 @@ and fast-hot corners, with a fixed-seed mismatch run for the offsets, and the dr
 Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items, signoff/pending, which CI prints.
 
+The logic's flow (`python3 scripts/flow.py`, bench `flow`) needs OpenROAD-flow-scripts under FLOW_HOME, with its
+OpenROAD, Yosys (read_slang built in) and KLayout, and make. It runs in build/flow/orfs, or under signoff in the
+bench's run folder.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -129,7 +133,8 @@ failed is on the list of open items, signoff/pending, which CI prints.
 | layout/ | the Magic scripts that draw the core |
 | benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic), and the crossings configuration |
 | rtl/ | rb_cal, the calibration search, and its d_cosim wrapper |
-| scripts/ | the step-error and worst-op-amp measurements, `make sim`, `make sizing`, the folding of the extraction, the layout plot and the record writers |
+| flow/ | the OpenROAD flow's configuration and constraints of rb_cal, and the post-route timing session |
+| scripts/ | the step-error and worst-op-amp measurements, `make sim`, `make sizing`, the folding of the extraction, the logic's flow, the layout plot and the record writers |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
 | doc/ | design notes, the design review's cases, design failures, the step plot from `make sim`, the layout plot and the trim code histogram |
