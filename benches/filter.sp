@@ -2,8 +2,8 @@
 .include rig.inc
 
 .param period=30.517578125u
-.param tstep={323.75*period}
-.param tstop={527*period}
+.param tstep={324.75*period}
+.param tstop={528*period}
 
 * Between clock edges the circuit settles within a few microseconds, so the step may grow to 2 us there,
 * which still leaves points inside the 7 us windows of the offset measurements.

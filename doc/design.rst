@@ -113,8 +113,14 @@ pull the compared voltage towards vcm in tens of ns, a race that no bench can se
 code lowers the op-amp output, so a latch answer of 1 (output above vcm) keeps the bit. The rounding unit adds half
 a step in the other direction during every test, so the search ends on the nearest code rather than the one below
 the crossing. After bit 0 one hold period in unity gain at the final code follows, and the bench reads the residual
-offset over its last quarter. Op-amp A takes periods 1 to 109 after the synchroniser's start period, B takes 110 to
-218, and run rises with done on period 219.
+offset over its last quarter.
+
+rst_n resets the logic at once, but its release reaches the logic through two flip-flops on clk, so a release
+close to a clock edge cannot start part of the logic one edge before the rest. Counting the period that the first
+rising edge after the release starts as period 0, the synchroniser holds the logic in reset through periods 0 and
+1, op-amp A takes periods 2 to 110, B takes 111 to 219, and run rises with done at the start of period 220. From the
+release itself that is 220 to 221 periods, depending on where in a period rst_n rises. The filter bench releases
+rst_n a quarter period before a rising edge and reads 220.25 (row ``calibration_time``, at most 256).
 
 The trim bench runs the power-up and the search of op-amp A alone, through the whole filter with the co-simulated
 logic. It takes its windows from the logic's own edges rather than from fixed times: the first rise of cm_a ends
@@ -125,6 +131,85 @@ the windows and the run's length with it, and a run takes about 20 s. Rows ``tri
 runs the bench over 100 samples at tt and writes the mismatch record with the histogram of codes. On this revision
 the worst residual there is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and no code sits
 at 0 or 63.
+
+Both benches kept their readings when the synchroniser went in, because they place their windows from the logic's
+own edges. At tt the trim bench reads code 29, a residual of 0.134 mV and -0.634 mV before trim, and the filter
+bench reads 220.25 periods, code 29 for both op-amps, residuals of 0.134 mV, -0.634 mV and -0.761 mV before trim
+and a step error of 1.41%, the same as before apart from the one period (``signoff sim signoff/redbiquad.toml trim``
+and ``filter``, ``--corner tt --samples 0``). The filter deck's step is placed at a fixed time, so it moved one
+period later with run and still comes 100.75 periods after it.
+
+Logic benches
+-------------
+
+The bench ``logic`` (scripts/logic_bench.py) compiles two testbenches of rb_cal with Icarus Verilog and runs them:
+a self-checking search bench, whose count of failed checks is row ``logic_bench``, and a reset test, whose count of
+unknown outputs is row ``logic_reset``. Both rows are held at zero. The script fails when Icarus is missing, when a
+testbench does not compile or when a result line is missing or garbled.
+
+The search bench (tests/tb_rb_cal_search.sv) runs 200 seeded cases. Each case releases rst_n at a drawn point of a
+period and runs both searches against the behavioural blocks below. The first four cases put the offsets at both
+ends of the trim range, at 1.4 times the ends and at zero, and the rest are drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Behaviour
+     - Drawn for each case
+   * - trim DAC
+     - 63 unit currents, bit k being 2^k of them; a set bit lowers the output, so code c gives an imbalance of
+       about (2c - 63) units. The rounding unit is a unit of its own, on the other side while rnd is high.
+     - every unit 1 + N(0, 3.5%); one code step 0.26 to 0.36 mV at the input
+   * - op-amp
+     - in unity gain (fb) its output is the input offset less the DAC's correction; open loop (cm) it integrates
+       that input, reaching its gain after 16 periods, and clips at 0.9 V from vcm
+     - input offset within +-12.5 mV (the range is about +-9.5 mV); gain 300 to 700
+   * - latch
+     - fires on the rising edge of latch_clk and holds its answer, which is 1 while the selected op-amp's output
+       lies above the latch offset
+     - offset within +-15 mV at the op-amp output
+
+The bench checks all twelve outputs in every period, from the first edge after the release to eight periods after
+done, against the sequence of the Calibration section, with trial codes from a reference search that asks the same
+behavioural blocks. Every period that differs is one failure. After the search each final code is compared with the
+nearest code, which is the code whose own DAC level leaves the smallest residual. Either of two equally near codes
+will do. Every other final code is one failure too, and the bench prints for it the residuals of both codes and
+where the search's threshold between them lay.
+
+The reset test (tests/tb_rb_cal_reset.sv) holds rst_n low from the start with clk and cmp unknown, steps both
+through X, Z, 0 and 1, and counts every output bit that is X or Z. It then releases rst_n, runs 40 periods with cmp
+unknown so that the trim codes go unknown, asserts rst_n between edges with clk unknown and counts again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Notes
+   * - failures (row ``logic_bench``)
+     - 15
+     - 0 periods differ; 15 of the 400 final codes are one code off the nearest
+   * - reset_unknowns (row ``logic_reset``)
+     - 0
+     - 36 checks
+   * - failures with latch_clk one period early
+     - 4815
+     - 4800 periods differ (tests/faults/cal_latch_early.patch applied to a copy)
+
+The figures come from ``signoff sim signoff/redbiquad.toml logic --out DIR``, which takes about 4 s.
+
+In all 15 searches that end off the nearest code the logic gave the codes that the latch's answers called for, and
+it ended on a neighbour of the nearest code. The rounding unit puts the search's threshold one real unit from each
+DAC level, but the midpoint between two levels lies half the real step away, and a latch offset over the op-amp's
+gain moves the threshold further. An offset that falls between the threshold and the midpoint ends the search on
+the other code, and the bench names the cause of each. In nine the latch offset alone is enough (it moves the
+threshold by up to 50 uV at a gain of 300), in one the DAC alone, in two either of them, and three need both. The
+largest DAC term is at the mid-code carry of op-amp A in case 145, where a step of 2.41 units against a rounding
+unit of 0.94 moves the threshold by 43 uV, and with its latch term that case leaves a residual of 0.268 mV where
+the nearest code leaves 0.125 mV, the worst of the 15. These are terms that the offset budget already carries (DNL
+at the carry, latch offset over gain), so the residual stays within the 0.6 mV row. The search does not always
+reach the nearest code, though, so row ``logic_bench`` reads 15 and is listed as open.
 
 Wire loads
 ----------

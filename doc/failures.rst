@@ -90,6 +90,20 @@ Tail node pushed to 4 V through a long tail device
 Random 1 mV latch decisions in its bench
    The default reltol with a 50 ns print step was too coarse near 0.9 V. The latch bench sets reltol=1e-5.
 
+Search bench counting a tie as a missed code
+   The first pass of the self-checking search bench counted 17 final codes off the nearest. Two of them were case
+   3, whose offsets are zero and sit exactly on the midpoint of codes 31 and 32, where the two residuals are equal
+   and opposite. The bench now accepts either of two equally near codes.
+
+15 of 400 searches end one code off the nearest (search bench, open)
+   Every period matched the expected sequence, and in each of the 15 the logic ended where the latch's answers led
+   it. The rounding unit moves the search's threshold by one real unit, not by half the real step between the two
+   DAC levels, and the latch offset over the op-amp's gain moves it further, so an offset between that threshold
+   and the true midpoint ends on the neighbouring code. The cause therefore lies in the analog terms (units at
+   3.5% sigma, latch offsets up to 15 mV at a gain of 300 to 700), not in the sequence. The worst residual among
+   them is 0.268 mV, within the 0.6 mV row. The errors and the cases are kept as drawn, so row ``logic_bench``
+   reads 15 and is listed as open.
+
 Layout of the core
 ------------------
 

@@ -1,8 +1,9 @@
 // Offset calibration of the two biquad op-amps, A then B, by successive approximation.
-// Each of the six trim bits takes 18 clock periods: one in unity gain with the trial code applied,
-// 16 open loop, and one in which the latch fires while the op-amp is still open loop. The latch
-// answer is registered at the end of that period, a hold period at the final code follows bit 0, and
-// run and done are asserted after both op-amps (219 periods after the first edge out of reset).
+// Reset is asserted at once and released through a two-flop synchroniser, and the first edge after that starts
+// the search. Each of the six trim bits takes 18 clock periods: one in unity gain with the trial code applied,
+// 16 open loop, and one in which the latch fires while the op-amp is still open loop. The latch answer is
+// registered at the end of that period, a hold period at the final code follows bit 0, and run and done are
+// asserted 220 to 221 periods after the release of rst_n.
 
 module rb_cal (
     input  logic       clk,
@@ -33,7 +34,8 @@ module rb_cal (
     } stage_t;
 
     // State
-    logic       started;
+    logic [1:0] release_sync;
+    logic       rst_sync_n;
     stage_t     stage, stage_next;
     logic [4:0] phase, phase_next;
     logic [5:0] trial, trial_next;
@@ -127,12 +129,23 @@ module rb_cal (
         endcase
     end
 
+    // Reset synchroniser
+    // rst_n comes from off chip with no relation to clk, so its release reaches the rest of the logic two
+    // edges later, when a metastable first flop has had a whole period to settle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= '0;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = release_sync[1];
+
     // Registers
     // cmp needs no synchroniser: the latch resolves within nanoseconds of the latch_clk edge,
     // a whole clock period before it is sampled here.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            started   <= 1'b0;
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             stage     <= START;
             phase     <= '0;
             trial     <= MID_CODE;
@@ -148,8 +161,6 @@ module rb_cal (
             latch_clk <= 1'b0;
             run       <= 1'b0;
             done      <= 1'b0;
-        end else if (!started) begin
-            started <= 1'b1;
         end else begin
             stage     <= stage_next;
             phase     <= phase_next;

@@ -3,8 +3,6 @@
 import re
 import shutil
 import subprocess
-import sys
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -20,7 +18,9 @@ LINE = re.compile(r"^(RESET|PERIOD|ASYNC) (\d+) " + " ".join([r"(\S)"] * 10 + [r
 MID_CODE = 0b100000
 BIT_PERIODS = 18
 OPAMP_PERIODS = 6 * BIT_PERIODS + 1
-DONE_PERIOD = 1 + 2 * OPAMP_PERIODS
+# The synchroniser holds reset through the first two periods after the release of rst_n.
+SYNC_PERIODS = 2
+DONE_PERIOD = SYNC_PERIODS + 2 * OPAMP_PERIODS
 
 # (target A, target B): both ends of the range and codes either side of the mid-code carry
 TARGETS = [(0, 63), (63, 0), (37, 26), (31, 32)]
@@ -42,20 +42,22 @@ def trial_code(target, bit):
 
 
 def expected(period, target_a, target_b):
-    """Outputs during period `period` (0 is the start period after the synchroniser edge)."""
+    """Outputs during period `period` (0 starts on the first edge after the release of rst_n)."""
     out = reset_outputs()
-    if period == 0:
+    if period < SYNC_PERIODS:
         return out
 
     if period >= DONE_PERIOD:
         out.update(done=1, run=1, fb_a=0, fb_b=0, trim_a=target_a, trim_b=target_b)
         return out
 
-    if period <= OPAMP_PERIODS:
-        side, other, local, target = "a", "b", period - 1, target_a
+    local = period - SYNC_PERIODS
+    if local < OPAMP_PERIODS:
+        side, other, target = "a", "b", target_a
         out["trim_b"] = MID_CODE
     else:
-        side, other, local, target = "b", "a", period - 1 - OPAMP_PERIODS, target_b
+        side, other, target = "b", "a", target_b
+        local -= OPAMP_PERIODS
         out["trim_a"] = target_a
         out["sel_b"] = 1
     out["fb_" + other], out["cm_" + other], out["rnd_" + other] = 1, 0, 0
@@ -180,15 +182,18 @@ def test_final_codes_and_done(binary):
 
 def test_expected_table_spot_values():
     assert expected(0, 9, 9) == reset_outputs()
-    assert expected(1, 9, 50)["trim_a"] == 0b100000
-    assert expected(19, 9, 50)["trim_a"] == 0b010000
-    assert expected(17, 9, 50)["fb_a"] == 0 and expected(17, 9, 50)["latch_clk"] == 0
-    assert expected(18, 9, 50)["fb_a"] == 0 and expected(18, 9, 50)["latch_clk"] == 1
-    assert expected(108, 9, 50)["trim_a"] == 0b001001
-    assert expected(109, 9, 50)["trim_a"] == 9 and expected(109, 9, 50)["fb_a"] == 1
-    assert expected(110, 9, 50)["sel_b"] == 1 and expected(110, 9, 50)["trim_a"] == 9
-    assert expected(218, 9, 50)["trim_b"] == 50 and expected(218, 9, 50)["sel_b"] == 1
-    assert expected(219, 9, 50)["done"] == 1 and expected(219, 9, 50)["fb_b"] == 0
+    assert expected(1, 9, 9) == reset_outputs()
+    assert expected(2, 9, 50)["trim_a"] == 0b100000 and expected(2, 9, 50)["fb_a"] == 1
+    assert expected(3, 9, 50)["cm_a"] == 1 and expected(3, 9, 50)["rnd_a"] == 1
+    assert expected(20, 9, 50)["trim_a"] == 0b010000
+    assert expected(18, 9, 50)["fb_a"] == 0 and expected(18, 9, 50)["latch_clk"] == 0
+    assert expected(19, 9, 50)["fb_a"] == 0 and expected(19, 9, 50)["latch_clk"] == 1
+    assert expected(109, 9, 50)["trim_a"] == 0b001001
+    assert expected(110, 9, 50)["trim_a"] == 9 and expected(110, 9, 50)["fb_a"] == 1
+    assert expected(111, 9, 50)["sel_b"] == 1 and expected(111, 9, 50)["trim_a"] == 9
+    assert expected(219, 9, 50)["trim_b"] == 50 and expected(219, 9, 50)["sel_b"] == 1
+    assert expected(219, 9, 50)["done"] == 0
+    assert expected(220, 9, 50)["done"] == 1 and expected(220, 9, 50)["fb_b"] == 0
 
 
 def mutate(log, period, field, value):
@@ -208,11 +213,12 @@ def test_checker_accepts_good_log(good_log):
 
 
 @pytest.mark.parametrize("period,field,value", [
-    (218, "trim_b", "011011"),   # hold period with the trial code's bit 0 set
-    (18, "fb_a", "1"),           # unity gain on the edge that fires the latch
-    (17, "latch_clk", "1"),      # latch fired a period early
-    (110, "sel_b", "0"),
-    (219, "run", "0"),
+    (219, "trim_b", "011011"),   # hold period with the trial code's bit 0 set
+    (19, "fb_a", "1"),           # unity gain on the edge that fires the latch
+    (18, "latch_clk", "1"),      # latch fired a period early
+    (1, "fb_a", "0"),            # search started before the synchroniser let go
+    (111, "sel_b", "0"),
+    (220, "run", "0"),
     (50, "trim_b", "10x000"),
 ])
 def test_checker_catches_slips(good_log, period, field, value):
@@ -237,26 +243,3 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolMissing):
         compile_bench(tmp_path)
-
-
-# Figures for the logic bench
-
-def main():
-    failures = 0
-    reset_unknowns = 0
-    with tempfile.TemporaryDirectory() as workdir:
-        binary = compile_bench(workdir)
-        for target_a, target_b in TARGETS:
-            log = run_bench(binary, target_a, target_b)
-            failed = check(log, target_a, target_b)
-            for line in failed:
-                print(f"# {target_a} {target_b}: {line}")
-            failures += len(failed)
-            reset_unknowns += unknowns(parse(log))
-    print(f"failures = {failures}")
-    print(f"reset_unknowns = {reset_unknowns}")
-    return 1 if failures else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
