@@ -90,6 +90,21 @@ Tail node pushed to 4 V through a long tail device
 Random 1 mV latch decisions in its bench
    The default reltol with a 50 ns print step was too coarse near 0.9 V. The latch bench sets reltol=1e-5.
 
+Search bench counting a tie as a missed code
+   The first pass of the self-checking search bench counted 17 final codes off the nearest. Two of them were case
+   3, whose offsets are zero and sit exactly on the midpoint of codes 31 and 32, where the two residuals are equal
+   and opposite. The bench now accepts either of two equally near codes.
+
+Search bench failing a logic that followed its latch
+   The first count of the search bench took every final code off the nearest DAC level as a failure and read 15
+   of 400, with every period as expected. In each of the 15 the logic ended where the latch's answers led it. The
+   rounding unit moves the search's threshold by one real unit, not by half the real step between the two DAC
+   levels, and the latch offset over the op-amp's gain moves it further, so an offset between that threshold and
+   the true midpoint ends on the neighbouring code. No logic that only reads its latch can avoid that. The
+   failures of row ``logic_bench`` are now the periods that differ and the final codes that differ from where the
+   latch's answers lead, and the 15 codes are printed as ``off_nearest_codes``. The errors and the cases are kept
+   as drawn. The worst residual among the 15 is 0.268 mV, within the 0.6 mV row.
+
 Layout of the core
 ------------------
 
