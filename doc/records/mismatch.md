@@ -6,8 +6,8 @@ Made by `make mismatch` (signoff sim of the trim bench at tt, 1.8 V, 27 C, then 
 |---|---|
 | samples run | 100 of 100 |
 | worst residual after trim | 0.187 mV (sample 45), limit 0.6 mV |
-| offset before trim, mean | -0.802 mV |
-| offset before trim, sigma | 1.480 mV |
+| offset before trim, mean | -0.803 mV |
+| offset before trim, sigma | 1.484 mV |
 | codes at 0 or 63 | 0 |
 
 ## Codes
