@@ -13,7 +13,7 @@ LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build sim sizing layout layout-gds layout-png crossings mismatch test pytest signoff clean
+.PHONY: all build sim sizing model layout layout-gds layout-png crossings mismatch test pytest signoff clean
 
 all: build
 
@@ -75,6 +75,11 @@ mismatch: build
 	$(PYTHON) scripts/mismatch_record.py build/mismatch --samples $(MISMATCH_SAMPLES) \
 		--record doc/records/mismatch.md --plot doc/trim_codes.png || status=1; \
 	exit $$status
+
+# The model bench of sign-off at one corner: block runs, the model, and the model against the filter at the
+# preset trim codes. The response plot goes to build/model/.
+model: $(FOLDED)
+	$(PYTHON) scripts/model_bench.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)
 
 sizing:
 	$(PYTHON) scripts/sizing.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)

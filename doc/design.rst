@@ -126,6 +126,130 @@ runs the bench over 100 samples at tt and writes the mismatch record with the hi
 the worst residual there is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and no code sits
 at 0 or 63.
 
+Model
+-----
+
+The model (scripts/model.py) is the loop of the Filter section written as charge balances on the two summing
+nodes, phase by phase, with real op-amps. Voltages are taken from vcm and capacitors are counted in unit cells. An
+op-amp of DC gain A and offset vos (its output in unity gain) holds its summing node at s = vos - v/A, so a summing
+node with charge Q, feedback capacitance Cf from the output v, input capacitors Cj with their bottom plates at bj
+and the parasitic Cp settles where
+
+.. math::
+
+   Q = C_f (s - v) + \sum_j C_j (s - b_j) + C_p s, \qquad
+   v = \frac{C_{tot}\, v_{os} - \sum_j C_j b_j - Q}{C_f + C_{tot}/A}, \qquad C_{tot} = C_f + \sum_j C_j + C_p
+
+Within a phase the output moves from where it stood towards that value at the slew rate SR until the step left is
+SR·τ, and then exponentially with τ = 1/(2π β GB), β = Cf/Ctot. Each phase gives it half a period less 100 ns.
+In phase 1 integrator B takes the charge -C3·v1 that C3 sampled, A holds on CintA alone, and Cin samples the input.
+In phase 2 integrator A takes -Cin·vin, with Cfb on vout and CQ on v1 as further feedback, and B holds. When
+capacitors leave a summing node they take their charge at the summing-node voltage that the op-amp has reached.
+With infinite gain and GB these updates are exactly the difference equation of the Filter section, and the ideal
+capacitors give 250.8 Hz and 24.4 dB (tests/test_model.py). The frequency response is the linear part of one
+period's update, x[n] = M x[n-1] + N vin[n], read off the model one state at a time, so it carries gain and GB
+but neither slewing nor offset. The -3 dB corner is where the response falls to half its DC power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - unit cells of Cin, Cfb, C3, CQ, CintA, CintB
+     - rb_caps in the netlist that the bench simulates (m of each bank, every bank drawn from one cell), so a
+       patched rb_caps moves the model
+   * - Cp, each summing node
+     - 1.5 units (0.15 pF), the same estimate of the pair's gate and wiring as in opamp_ac
+   * - A and GB of each op-amp
+     - opamp_ac at the preset code: loop gain at 0.01 Hz and its unity crossing, into the switched load of each
+       integrator
+   * - vos of each op-amp
+     - the operating point of opamp_ac at the preset code, which holds each op-amp in unity gain at DC
+   * - rising and falling slew rates
+     - the step run, benches/model_settle.sp: an integrator with CintA in feedback and CintB as input, stepped
+       400 mV each way, over 20% to 60% of its swing
+   * - settling (a check, not used)
+     - the same run, op-amp A as it stands in phase 2 with 400 mV on Cin: the time until it stays within 0.1%
+       of its step, the longer of both directions
+   * - preset code
+     - 29 for both op-amps, the code that the search finds at tt, at every corner
+
+The model bench (``model``, scripts/model_bench.py) is one command bench that runs these block runs at the
+corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and then the whole filter at the preset code
+(benches/model_filter.sp). That deck has the filter bench's sources (vin through 10 kOhm, vcm through 1 kOhm, the
+clock with 20 ns edges through 1 kOhm, iref with 1 GOhm beside it, the 1 pF next stage), but the trim pins and the
+other logic pins are driven from sources through 1 kOhm, with no logic. It starts from its operating point with
+both op-amps in unity gain and every sampling capacitor cleared, which is the model's zero state. The run pin
+rises in the high half of period 2 and the reset switches open with it, so phase 2 of period 2 is the first phase
+that runs, and the 200 mV step (1 us edge) falls 16 input samples later. The run stops just after the last output
+sample that the comparison needs, 219 periods in all.
+
+Both responses are sampled as in the filter bench: the input at the end of phase 1 and vout at the end of phase 2,
+100 ns before each clock edge. The model is driven by the transistors' own input samples (vin less vcm) and its
+first period is the clear state, so its first input sample is not taken. Each response is referred to the mean of
+its own 16 output samples before the step, and step_error_pct is the largest difference over the 200 periods after
+the step, as a share of the step. The bench also writes two tables into its run folder for the datasheet:
+model_step.txt (period from the step, transistor mV, model mV) and model_response.txt (frequency, gain in dB).
+``make model CORNER= VDD= TEMP= RC=`` runs the same code on the kit's models and the circuits with the op-amp's
+folded extraction, and plots the response to build/model/.
+
+The figures below come from ``signoff sim signoff/redbiquad.toml model --corner C --samples 0`` on this revision,
+with the op-amps as their folded extraction and the other blocks as schematics, two runs side by side on one
+machine.
+
+.. list-table:: Model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f3db_hz, model (limit 240 to 260)
+     - 250.74
+     - 250.73
+     - 250.74
+   * - atten_1k_db, model (stretch, at least 22)
+     - 24.44
+     - 24.44
+     - 24.44
+   * - step_error_pct, model against transistors (limit 1)
+     - 0.091
+     - 0.033
+     - 0.205
+   * - gain_a_db, gb_a_khz (opamp_ac, code 29)
+     - 83.47, 175.9
+     - 82.23, 168.4
+     - 83.71, 177.8
+   * - offset_a_signed_mv, the same for B
+     - 0.132
+     - 0.011
+     - 0.235
+   * - slew_rise_v_per_us, slew_fall_v_per_us
+     - 0.088, 0.106
+     - 0.079, 0.094
+     - 0.099, 0.120
+   * - settle_time_us, to 0.1%
+     - 6.0
+     - 6.2
+     - 7.2
+   * - bench run time on one thread (of which the filter)
+     - 136 s (128 s)
+     - 129 s (122 s)
+     - 170 s (163 s)
+
+The corner and the attenuation hardly move between corners, because they are set by unit counts. Finite gain takes
+0.04 Hz off the ideal corner, and settling after more than 14 time constants a phase takes nothing measurable.
+Most of the disagreement is a slow drift of the transistors' output before the step. Both start from the zero
+state, but the transistors drift below the model over the 16 reference periods, by 0.2 mV at tt and 0.4 mV at
+ff_hot, so the two reference levels differ, and after the step the difference settles to a constant. The
+transistors behave as if the op-amps' offsets were smaller than opamp_ac reads them: driven with the same ff_hot
+input samples and both offsets halved, the model agrees to 0.06%. We take it to be charge that the summing-node
+and reset switches leave each period, which the model does not carry, but this has not been simulated on its own.
+
+The planted fault tests/faults/caps_cq_five_units.patch draws CQ as 5 units. Applied to a copy and run at tt, the
+model bench reads cq_units = 5 and gives 313.89 Hz, so row ``corner_freq`` fails, while the model still agrees
+with the transistors to 0.11% because both read the patched rb_caps.
+
 Wire loads
 ----------
 

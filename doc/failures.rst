@@ -116,6 +116,20 @@ Filter run 2.7 times longer on Magic's extraction
    the same run took 223 s against 201 s on the schematic. The phase margin on the folded netlist equals that
    on Magic's to 0.01 deg.
 
+Model
+-----
+
+Settling time constant of the model's step run read 0.14 to 0.95 us
+   The first step run put CintB on the summing node as the input capacitor, and a second one stepped Cin in the
+   configuration of integrator A in phase 2. Both fitted a time constant to the time between 10% and 1% of the
+   step left, and read 0.14 and 0.18 us, then 0.95 and 0.35 us for the two directions, against 1.8 and 1.0 us
+   from β·GB. On a fast step the output first kicks the wrong way through the Miller capacitor, by 3.6 times the step
+   in the phase-2 configuration, and then rings once, so the 1% band was crossed early on the recovery from the
+   kick. The first configuration also loaded the op-amp with about 5 pF at β = 0.5, which no phase of the filter
+   does. The step run now reads the slew rates from a 400 mV step over 20% to 60% of the swing, and the settling
+   as the time until the output stays within 0.1% of the step in the phase-2 configuration (6.0 us at tt). The
+   model takes its time constant from the loop-gain bench's GB.
+
 Integration
 -----------
 

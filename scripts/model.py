@@ -1,0 +1,213 @@
+"""Real-number model of the redbiquad loop: the LDI biquad's charge equations with real op-amps."""
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+CLOCK_HZ = 32768.0
+# Time left for settling in each phase: half a period less the phase gaps and the sampling guard.
+PHASE_S = 0.5 / CLOCK_HZ - 100e-9
+# The input pair's gate and the wiring on each summing node, about 0.15 pF, in unit cells of about 100 fF.
+SUMMING_NODE_UNITS = 1.5
+CAPACITORS = {"xcin": "cin", "xcfb": "cfb", "xc3": "c3", "xcq": "cq", "xcia": "cint_a", "xcib": "cint_b"}
+HALF_POWER_DB = -10 * math.log10(2)
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class OpAmp:
+    gain: float = math.inf
+    gb_hz: float = math.inf
+    slew_rise: float = math.inf
+    slew_fall: float = math.inf
+    offset: float = 0.0
+
+
+# capacitor units
+
+def capacitor_units(netlist):
+    """Unit cells of each capacitor of rb_caps, from the text of a netlist that holds the subcircuit."""
+    found = re.search(r"(?ims)^\.subckt\s+rb_caps\b(.*?)^\.ends\b", netlist)
+    if not found:
+        raise ModelError("the netlist holds no subcircuit rb_caps")
+    body = re.sub(r"\n\+", " ", found.group(1))
+    units, cells = {}, set()
+    for line in body.split("\n"):
+        words = line.split()
+        if not words or words[0].lower() not in CAPACITORS:
+            continue
+        name = words[0].lower()
+        if len(words) < 4 or words[3].lower() != "sky130_fd_pr__cap_mim_m3_1":
+            raise ModelError(f"rb_caps: {name} is not a cap_mim_m3_1 bank: {line.strip()[:80]!r}")
+        values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[4:]).lower()))
+        try:
+            count, mult = int(values["m"]), int(values["mult"])
+            cells.add((float(values["w"]), float(values["l"])))
+        except KeyError as missing:
+            raise ModelError(f"rb_caps: {name} has no {missing.args[0]}=") from None
+        except ValueError:
+            raise ModelError(f"rb_caps: {name} has a w, l, m or mult that is not a plain number") from None
+        if count < 1 or count != mult:
+            raise ModelError(f"rb_caps: {name} has m={count} and mult={mult}; both must be its number of unit cells")
+        if name in units:
+            raise ModelError(f"rb_caps: {name} appears twice")
+        units[CAPACITORS[name]] = count
+    if missing := [CAPACITORS[name] for name in CAPACITORS if CAPACITORS[name] not in units]:
+        raise ModelError(f"rb_caps: no {', '.join(missing)}")
+    if len(cells) != 1:
+        raise ModelError(f"rb_caps: the banks are drawn from {len(cells)} different cells, so units are no ratio")
+    return units
+
+
+# one integrator's charge transfer with finite gain
+
+def output_voltage(charge, feedback, inputs, amp, parasitic=SUMMING_NODE_UNITS):
+    """Settled output of an integrator whose summing node holds charge, with feedback capacitor units to the output
+    and input capacitors given as (units, bottom-plate voltage). Voltages are from vcm, charges in unit-volts.
+
+    The summing node sits at s = offset - v/gain, and holds
+    feedback (s - v) + sum of units (s - bottom) + parasitic s.
+    """
+    total = feedback + sum(units for units, _ in inputs) + parasitic
+    driven = sum(units * bottom for units, bottom in inputs)
+    return (total * amp.offset - driven - charge) / (feedback + total / amp.gain)
+
+
+def summing_node(charge, output, feedback, inputs, parasitic=SUMMING_NODE_UNITS):
+    """Summing-node voltage from the charge it holds and the output that the op-amp has reached."""
+    total = feedback + sum(units for units, _ in inputs) + parasitic
+    return (charge + feedback * output + sum(units * bottom for units, bottom in inputs)) / total
+
+
+def held_charge(output, cint, amp, parasitic=SUMMING_NODE_UNITS):
+    """Charge of an integrator that holds a settled output with only its integrating capacitor on the summing node."""
+    node = amp.offset - output / amp.gain
+    return cint * (node - output) + parasitic * node
+
+
+# settling in a phase
+
+def settle(start, final, amp, beta, time=PHASE_S):
+    """Output after time, moving from start towards final at the slew rate, then exponentially with the closed-loop
+    time constant 1/(2 pi beta GB). Slewing ends where the linear settling would ask for less than the slew rate."""
+    step = final - start
+    if step == 0 or math.isinf(amp.gb_hz):
+        return final
+    tau = 1 / (2 * math.pi * beta * amp.gb_hz)
+    rate = amp.slew_rise if step > 0 else amp.slew_fall
+    slewing = (abs(step) - rate * tau) / rate if math.isfinite(rate) else 0.0
+    if slewing <= 0:
+        return final - step * math.exp(-time / tau)
+    if slewing >= time:
+        return start + math.copysign(rate * time, step)
+    return final - math.copysign(rate * tau, step) * math.exp(-(time - slewing) / tau)
+
+
+# one clock period of the loop
+
+def integrate(charge, output, cint, inputs, amp, damping=0):
+    """One integrating phase. The input capacitors, and a damping capacitor from the output, join the summing node
+    with the charge that it holds. Returns the output at the end of the phase and the charge left on the summing
+    node once they leave again."""
+    feedback = cint + damping
+    final = output_voltage(charge, feedback, inputs, amp)
+    beta = feedback / (feedback + sum(units for units, _ in inputs) + SUMMING_NODE_UNITS)
+    reached = settle(output, final, amp, beta)
+    node = summing_node(charge, reached, feedback, inputs)
+    left = charge - sum(units * (node - bottom) for units, bottom in inputs) - damping * (node - reached)
+    return reached, left
+
+
+def hold(charge, output, cint, amp):
+    """A holding phase, in which the op-amp finishes settling onto its integrating capacitor alone."""
+    final = output_voltage(charge, cint, [], amp)
+    return settle(output, final, amp, cint / (cint + SUMMING_NODE_UNITS))
+
+
+def period(state, vin, caps, amp_a, amp_b, cleared=False):
+    """One clock period. state is (charge A, v1, charge B, vout) at the end of phase 2, and vin the input sampled at
+    the end of phase 1. With cleared set, phase 1 is the clear state that ends calibration: nothing is sampled and
+    integrator B takes no charge."""
+    charge_a, v1, charge_b, vout = state
+
+    # phase 1: B integrates what C3 took from v1, A holds, Cin samples the input
+    if not cleared:
+        charge_b -= caps["c3"] * v1
+        vout, charge_b = integrate(charge_b, vout, caps["cint_b"], [(caps["c3"], 0.0)], amp_b)
+    v1 = hold(charge_a, v1, caps["cint_a"], amp_a)
+    sampled = 0.0 if cleared else -caps["cin"] * vin
+
+    # phase 2: A integrates the input, the feedback from vout and its damping, B holds
+    vout = hold(charge_b, vout, caps["cint_b"], amp_b)
+    inputs = [(caps["cin"], 0.0), (caps["cfb"], vout)]
+    v1, charge_a = integrate(charge_a + sampled, v1, caps["cint_a"], inputs, amp_a, damping=caps["cq"])
+    return charge_a, v1, charge_b, vout
+
+
+def zero_state(amp_a, amp_b):
+    """Outputs of both op-amps as unity-gain reset leaves them: at their offsets, integrating capacitors empty."""
+    return amp_a.offset / (1 + 1 / amp_a.gain), amp_b.offset / (1 + 1 / amp_b.gain)
+
+
+# the loop's step response
+
+def step_response(inputs, caps, amp_a, amp_b):
+    """vout at the end of phase 2 of each period for one input sample a period, from the zero state. The first
+    period starts in the clear state, so its input sample is not taken."""
+    v1, vout = zero_state(amp_a, amp_b)
+    state = (held_charge(v1, caps["cint_a"], amp_a), v1, held_charge(vout, caps["cint_b"], amp_b), vout)
+    outputs = []
+    for index, vin in enumerate(inputs):
+        state = period(state, float(vin), caps, amp_a, amp_b, cleared=index == 0)
+        outputs.append(state[3])
+    return np.array(outputs)
+
+
+# frequency response, -3 dB corner and attenuation
+
+def small_signal(amp):
+    """The op-amp without offset or slewing, about which the loop is linear."""
+    return OpAmp(gain=amp.gain, gb_hz=amp.gb_hz)
+
+
+def frequency_response(frequencies, caps, amp_a, amp_b):
+    """Complex gain from the input samples to the output samples at each frequency (Hz). The period map
+    x[n] = M x[n-1] + N vin[n] is read off the model one state variable at a time, and H = e (I - M/z)^-1 N."""
+    amp_a, amp_b = small_signal(amp_a), small_signal(amp_b)
+    states = np.eye(4)
+    matrix = np.column_stack([period(tuple(row), 0.0, caps, amp_a, amp_b) for row in states])
+    drive = np.array(period((0.0, 0.0, 0.0, 0.0), 1.0, caps, amp_a, amp_b))
+    gains = []
+    for frequency in np.atleast_1d(frequencies):
+        z = np.exp(2j * math.pi * frequency / CLOCK_HZ)
+        gains.append(np.linalg.solve(np.eye(4) - matrix / z, drive)[3])
+    return np.array(gains)
+
+
+def relative_db(frequency, caps, amp_a, amp_b):
+    dc, at = frequency_response([0.0, frequency], caps, amp_a, amp_b)
+    if abs(dc) == 0:
+        raise ModelError("the loop has no gain at DC")
+    return 20 * math.log10(abs(at) / abs(dc))
+
+
+def corner_hz(caps, amp_a, amp_b):
+    """Frequency at which the response is half its DC power."""
+    grid = np.geomspace(1.0, CLOCK_HZ / 2, 400)
+    dc = abs(frequency_response([0.0], caps, amp_a, amp_b)[0])
+    level = 20 * np.log10(np.abs(frequency_response(grid, caps, amp_a, amp_b)) / dc) - HALF_POWER_DB
+    below = np.nonzero(level < 0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the response never crosses -3 dB between 1 Hz and half the clock")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    return brentq(lambda frequency: relative_db(frequency, caps, amp_a, amp_b) - HALF_POWER_DB, low, high, xtol=1e-6)
+
+
+def attenuation_db(frequency, caps, amp_a, amp_b):
+    return -relative_db(frequency, caps, amp_a, amp_b)

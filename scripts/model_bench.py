@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""The model bench: op-amp and filter runs at one corner, the model that they set, and the model against the
+transistors after a 200 mV step."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import kit
+import model
+import step_error
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDED = ROOT / "build" / "layout" / "rb_opamp_folded.spice"
+CELLS = ("rb_opamp", "rb_bias", "rb_latch", "rb_phases", "rb_tgate", "rb_caps", "rb_drv")
+# The code that the search finds for both op-amps at tt.
+PRESET_CODE = 29
+ATTENUATION_HZ = 1000.0
+INCLUDE = re.compile(r"(?m)^\.include[ \t]+\.\./circuits/(\w+)\.spice[ \t]*\n?")
+# The filter run starts from its operating point, which is the model's zero state only if ngspice found it.
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op started")
+SETTLE_TIMES = {"topen": 20e-6, "tdown": 30e-6, "tup": 70e-6, "tsmall": 110e-6, "tback": 150e-6, "tstop": 190e-6}
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks
+
+def bench_text(name):
+    path = ROOT / "benches" / name
+    if not path.is_file():
+        raise BenchError(f"no bench {path.relative_to(ROOT)}")
+    return path.read_text()
+
+
+def compose(text, header, netlist):
+    """A bench with its circuit includes replaced by the corner's header and the netlist of the blocks. rb_biquad,
+    the level above the blocks, goes in as text without its own includes."""
+    title, body = text.split("\n", 1) if "\n" in text else (text, "")
+    included = INCLUDE.findall(body)
+    if not included:
+        raise BenchError(f"the bench '{title[:60]}' includes no circuits")
+    if unknown := [cell for cell in included if cell not in CELLS + ("rb_biquad",)]:
+        raise BenchError(f"the bench '{title[:60]}' includes {', '.join(unknown)}, which the netlist does not hold")
+    circuits = f'.include "{header}"\n.include "{netlist}"\n'
+    if "rb_biquad" in included:
+        biquad = (ROOT / "circuits" / "rb_biquad.spice").read_text()
+        circuits += "\n".join(line for line in biquad.split("\n") if not line.lower().startswith(".include"))
+    parts = INCLUDE.split(body)
+    body = parts[0] + circuits + "".join(part for index, part in enumerate(parts[1:], 1) if index % 2 == 0)
+    return f"{title}\n{body}"
+
+
+def opamp_ac(text, code):
+    """The loop-gain bench with both op-amps at the preset code in place of its mid code."""
+    found = re.findall(r"(?m)^rt([0-5]) (?:hi|lo) t\1 1k$", text)
+    if sorted(found) != list("012345"):
+        raise BenchError("the loop-gain bench no longer sets its trim bits as lines 'rtK hi|lo tK 1k'")
+    for bit in range(6):
+        level = "hi" if code >> bit & 1 else "lo"
+        text = re.sub(rf"(?m)^rt{bit} (?:hi|lo) t{bit} 1k$", f"rt{bit} {level} t{bit} 1k", text)
+    return text
+
+
+def preset(deck, names, code):
+    for name in names:
+        deck, count = re.subn(rf"(?m)^\.param {name}=\d+$", f".param {name}={code}", deck)
+        if count != 1:
+            raise BenchError(f"the deck has no single line '.param {name}=N'")
+    return deck
+
+
+def simulate(folder, name, deck):
+    """Runs one deck in ngspice on one thread and returns its log."""
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    text = log.read_text(errors="replace")
+    failed = FAILED.search(text)
+    if done.returncode or failed:
+        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
+        raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
+    return text
+
+
+# block results
+
+def figures(text, names, run):
+    """The last 'name = number' of each name in a log."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+        if not found:
+            raise BenchError(f"the {run} run printed no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise BenchError(f"the {run} run printed {name} = {found[-1]!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"the {run} run printed {name} = {found[-1]}")
+    return values
+
+
+def crossing(time, wave, level, after):
+    """First time after the given one at which the wave crosses level, by straight lines between points."""
+    start = int(np.searchsorted(time, after))
+    side = wave[start:] > level
+    index = np.nonzero(side[1:] != side[:-1])[0]
+    if len(index) == 0:
+        raise BenchError(f"the output never crosses {level * 1e3:.1f} mV after {after * 1e6:.1f} us")
+    k = start + index[0]
+    return time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k])
+
+
+def level_before(time, wave, moment, span=5e-6):
+    window = (time > moment - span) & (time < moment - 100e-9)
+    if window.sum() < 3:
+        raise BenchError(f"the waveform has too few points before {moment * 1e6:.1f} us")
+    return float(wave[window].mean())
+
+
+def slew_rate(time, wave, start, end):
+    """Slew rate (V/s) of the step that starts at start and has settled by end: its swing over the time between 20%
+    and 60% of the way, where a two-stage op-amp is still slewing."""
+    before, after = level_before(time, wave, start), level_before(time, wave, end)
+    swing = after - before
+    if abs(swing) < 0.1:
+        raise BenchError(f"the output steps by {swing * 1e3:.1f} mV only, too little to slew")
+    early = crossing(time, wave, before + 0.2 * swing, start)
+    late = crossing(time, wave, before + 0.6 * swing, start)
+    return 0.4 * abs(swing) / (late - early)
+
+
+def settling_time(time, wave, start, end, share=1e-3):
+    """Time (s) from start until the output stays within share of its step. The output first kicks the wrong way
+    through the Miller capacitor and then rings, so the last moment outside the band is what counts."""
+    before, after = level_before(time, wave, start), level_before(time, wave, end)
+    swing = after - before
+    if abs(swing) < 1e-3:
+        raise BenchError(f"the output steps by {swing * 1e3:.2f} mV only")
+    window = (time >= start) & (time < end - 100e-9)
+    moments, left = time[window], np.abs(wave[window] - after) / abs(swing)
+    outside = np.nonzero(left > share)[0]
+    if len(outside) == 0 or outside[-1] + 1 >= len(left):
+        raise BenchError(f"the step at {start * 1e6:.1f} us never settles within {100 * share:g}%")
+    k = outside[-1]
+    return moments[k] + (left[k] - share) / (left[k] - left[k + 1]) * (moments[k + 1] - moments[k]) - start
+
+
+def step_run_figures(waves):
+    """Slew rates (V/s) of the large steps and the longer settling time (s) of the two small ones."""
+    moments, times = waves["time"], SETTLE_TIMES
+    return {"slew_fall": slew_rate(moments, waves["v(out_s)"], times["tdown"], times["tup"]),
+            "slew_rise": slew_rate(moments, waves["v(out_s)"], times["tup"], times["tsmall"]),
+            "settle_time": max(settling_time(moments, waves["v(out_i)"], times["tsmall"], times["tback"]),
+                               settling_time(moments, waves["v(out_i)"], times["tback"], times["tstop"]))}
+
+
+def read_table(path, columns):
+    waves = step_error.read_waves(path)
+    for name in columns:
+        step_error.column(waves, name)
+    return waves
+
+
+# model against transistors
+
+def agreement(inputs, transistors, modelled):
+    """(error_pct, step, transistor, model): output samples after the step, each referred to the mean of its own
+    samples before the step, and their largest difference as a share of the input step. Output k answers input
+    k - 1, as in the filter bench."""
+    before, after, latency = step_error.BEFORE, step_error.AFTER, step_error.LATENCY
+    inputs, transistors, modelled = (np.asarray(values, float) for values in (inputs, transistors, modelled))
+    if not len(inputs) == len(transistors) == len(modelled) == before + after + latency:
+        raise BenchError(f"need {before + after + latency} samples of input, transistors and model")
+    step = inputs[before:before + after].mean() - inputs[:before].mean()
+    if abs(step) < 1e-3:
+        raise BenchError(f"the input steps by {step * 1e3:.3g} mV, too little to compare")
+    transistor = transistors[latency:] - transistors[latency:before + latency].mean()
+    modelled = modelled[latency:] - modelled[latency:before + latency].mean()
+    error = np.max(np.abs(transistor[before:] - modelled[before:]))
+    return 100 * error / abs(step), step, transistor, modelled
+
+
+def write_step(path, transistor, modelled):
+    with open(path, "w") as stream:
+        stream.write("period transistor_mv model_mv\n")
+        for index, (got, wanted) in enumerate(zip(transistor, modelled)):
+            stream.write(f"{index - step_error.BEFORE} {1e3 * got:.4f} {1e3 * wanted:.4f}\n")
+
+
+def write_response(path, caps, amp_a, amp_b):
+    frequencies = np.geomspace(1.0, model.CLOCK_HZ / 2, 121)
+    gains = np.abs(model.frequency_response(np.r_[0.0, frequencies], caps, amp_a, amp_b))
+    with open(path, "w") as stream:
+        stream.write("frequency_hz gain_db\n")
+        for frequency, gain in zip(frequencies, gains[1:]):
+            stream.write(f"{frequency:.4f} {20 * math.log10(gain / gains[0]):.4f}\n")
+    return frequencies, 20 * np.log10(gains[1:] / gains[0])
+
+
+# the bench
+
+def bench(folder, header, netlist, code=PRESET_CODE):
+    """Runs the block runs and the model and writes the tables. Returns the figures in print order and the model's
+    frequency response."""
+    caps = model.capacitor_units(Path(netlist).read_text(errors="replace"))
+    results = {f"{name}_units": units for name, units in caps.items()}
+
+    text = simulate(folder, "opamp_ac", opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code))
+    found = figures(text, ("gain_a_db", "gain_b_db", "ugf_a_hz", "ugf_b_hz", "vos_a_signed_mv", "vos_b_signed_mv"),
+                    "opamp_ac")
+
+    simulate(folder, "model_settle", preset(compose(bench_text("model_settle.sp"), header, netlist), ["code"], code))
+    step_run = step_run_figures(read_table(folder / "model_settle_wave.txt", ["v(out_s)", "v(out_i)"]))
+
+    amps = {}
+    for name in ("a", "b"):
+        offset_mv = found[f"vos_{name}_signed_mv"]
+        amps[name] = model.OpAmp(gain=10 ** (found[f"gain_{name}_db"] / 20), gb_hz=found[f"ugf_{name}_hz"],
+                                 slew_rise=step_run["slew_rise"], slew_fall=step_run["slew_fall"],
+                                 offset=1e-3 * offset_mv)
+        results[f"gain_{name}_db"] = found[f"gain_{name}_db"]
+        results[f"gb_{name}_khz"] = found[f"ugf_{name}_hz"] / 1e3
+        results[f"offset_{name}_mv"] = abs(offset_mv)
+        results[f"offset_{name}_signed_mv"] = offset_mv
+    results["slew_rise_v_per_us"] = step_run["slew_rise"] / 1e6
+    results["slew_fall_v_per_us"] = step_run["slew_fall"] / 1e6
+    results["settle_time_us"] = step_run["settle_time"] * 1e6
+    results["preset_code"] = code
+
+    amp_a, amp_b = amps["a"], amps["b"]
+    results["f3db_hz"] = model.corner_hz(caps, amp_a, amp_b)
+    results["atten_1k_db"] = model.attenuation_db(ATTENUATION_HZ, caps, amp_a, amp_b)
+    response = write_response(folder / "model_response.txt", caps, amp_a, amp_b)
+
+    deck = preset(compose(bench_text("model_filter.sp"), header, netlist), ["code_a", "code_b"], code)
+    text = simulate(folder, "model_filter", deck)
+    waves = read_table(folder / "model_filter_wave.txt", ["v(clk)", "v(vin)", "v(vcm)", "v(vout)"])
+    # The model takes the input from vcm, as the input capacitor sees it.
+    relative = dict(waves)
+    relative["v(vin)"] = waves["v(vin)"] - waves["v(vcm)"]
+    step_time = figures(text, ("t_step",), "model_filter")["t_step"]
+    inputs, outputs = step_error.sample_periods(relative, step_time)
+    modelled = model.step_response(inputs, caps, amp_a, amp_b)
+    error, step, transistor, referred = agreement(inputs, outputs, modelled)
+    write_step(folder / "model_step.txt", transistor, referred)
+    results["step_mv"] = 1e3 * step
+    results["step_error_pct"] = error
+    return results, response
+
+
+def netlist_text():
+    """The blocks as signoff gives them to a bench: circuits/, with the op-amp as its folded extraction."""
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "circuits" / f"{cell}.spice"
+        if cell == "rb_opamp":
+            if not FOLDED.is_file():
+                raise BenchError(f"{FOLDED.relative_to(ROOT)} is missing: run 'make layout'")
+            path = FOLDED
+        parts.append(f"* {cell}\n{path.read_text()}")
+    return "\n".join(parts)
+
+
+def plot(path, frequencies, gains, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.semilogx(frequencies, gains)
+    axis.axhline(model.HALF_POWER_DB, color="0.6", linewidth=0.8)
+    axis.set_xlim(1, model.CLOCK_HZ / 2)
+    axis.set_ylim(-80, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="process tt, ss, ff, sf or fs; without it the bench runs under signoff")
+    parser.add_argument("--rc", default="", help="passives: typical, high or low (default high at ss, low at ff)")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        if args.corner is None:
+            where = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
+            if missing := [f"$SIGNOFF_{name}" for name, value in where.items() if not value]:
+                raise BenchError(f"{', '.join(missing)} not set: give --corner, or run under signoff")
+            folder, header, netlist = Path(where["DIR"]), Path(where["HEADER"]), Path(where["NETLIST"])
+            for path in (header, netlist):
+                if not path.is_file():
+                    raise BenchError(f"no file {path}")
+        else:
+            rc = kit.conditions(args.corner, args.rc, args.vdd, args.temp)
+            title = f"{args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C"
+            folder = ROOT / "build" / "model" / f"{args.corner}_{rc}_{args.vdd:g}V_{args.temp:g}C"
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist = folder / "header.spice", folder / "cells.spice"
+            header.write_text(f"{kit.header(args.corner, rc)}.temp {args.temp:g}\n.param vdd={args.vdd:g}\n")
+            netlist.write_text(netlist_text())
+        results, (frequencies, gains) = bench(folder, header, netlist)
+    except (BenchError, model.ModelError, kit.KitError, step_error.MeasureError, OSError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        return 2
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    if args.corner is not None:
+        picture = ROOT / "build" / "model" / f"response_{folder.name}.png"
+        plot(picture, frequencies, gains, f"redbiquad model response, {title}")
+        print(f"\nRun time {time.monotonic() - started:.0f} s. Tables in {folder}, plot {picture}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -105,9 +105,11 @@ a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, RC is typical, high or low
 ff and typical otherwise, as the sign-off corners pair them), VDD 1.62 to 1.98 V and TEMP 0 to 70 C, so `make sim
 CORNER=ss VDD=1.62 TEMP=0` is the sign-off corner ss_cold. The op-amps are the folded extraction of the drawn core,
 as in sign-off, unless SCHEMATIC=1 is given, and STRICT=1 runs the strict numerical reference (xtrtol 7).
-`make sizing` takes the same CORNER, RC, VDD and TEMP and reads the op-amp's schematic. `make build` builds the
-co-simulation library of the calibration logic (build/rb_cal_cosim.so) with ngspice's vlnggen and Verilator, and
-the layout (`make layout`). `make layout-png` redraws the layout plot.
+`make sizing` takes the same CORNER, RC, VDD and TEMP and reads the op-amp's schematic. `make model` takes them too
+and runs sign-off's model bench at that corner (the op-amp's block runs, the real-number model, and the filter at
+preset trim codes against it, about 2.5 minutes), prints its figures and plots the model's frequency response to
+build/model/. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
+ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot.
 
 Two longer runs write records to doc/records/. `make crossings` runs each block's shortest bench and the filter at
 the crossings of the specification's ranges (about 11 minutes on 8 cores), and `make mismatch` runs the trim bench
@@ -129,7 +131,7 @@ failed is on the list of open items, signoff/pending, which CI prints.
 | layout/ | the Magic scripts that draw the core |
 | benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic), and the crossings configuration |
 | rtl/ | rb_cal, the calibration search, and its d_cosim wrapper |
-| scripts/ | the step-error and worst-op-amp measurements, `make sim`, `make sizing`, the folding of the extraction, the layout plot and the record writers |
+| scripts/ | the step-error and worst-op-amp measurements, the real-number model and its bench, `make sim`, `make sizing`, the folding of the extraction, the layout plot and the record writers |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
 | doc/ | design notes, the design review's cases, design failures, the step plot from `make sim`, the layout plot and the trim code histogram |
