@@ -13,7 +13,7 @@ LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build sim sizing model layout layout-gds layout-png crossings mismatch test pytest signoff clean
+.PHONY: all build sim sizing model datasheet layout layout-gds layout-png crossings mismatch test pytest signoff clean
 
 all: build
 
@@ -80,6 +80,10 @@ mismatch: build
 # preset trim codes. The response plot goes to build/model/.
 model: $(FOLDED)
 	$(PYTHON) scripts/model_bench.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)
+
+# The datasheet and its two plots are generated from the last signoff run and the records, and committed.
+datasheet:
+	$(PYTHON) scripts/datasheet.py --signoff build/signoff --out doc/datasheet.md
 
 sizing:
 	$(PYTHON) scripts/sizing.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)
