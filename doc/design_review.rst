@@ -96,7 +96,9 @@ simulation of the first landing.
        cores each, so a fault that reruns the model's transistor run takes two more rounds.
      - serious
      - Faults are aimed at short benches: the circuit fault in rb_phases at the phases bench, the layout fault
-       at LVS of the drawn core. The model's and the logic's faults come with those parts.
+       at LVS of the drawn core, the model fault (CQ of 7 units drawn as 5) at corner_freq of the model bench,
+       whose transistor run covers only the 219 periods that its row needs, and the logic fault (latch_clk a
+       period early) at the logic bench, which runs in seconds.
      - Whole CI time on 8 cores, measured at each landing.
    * - The trim bench places its windows at fixed times after the release of rst_n, which a two-flop
        synchroniser would move by one period.
@@ -105,7 +107,8 @@ simulation of the first landing.
        the hold period that the sixth fall of cm_a starts. It stops where sel_b rises, so its length follows
        the logic too.
      - Rows ``trim_residual`` (every corner) and ``trim_residual_mismatch`` (8 samples); the mismatch record
-       (``make mismatch``, 100 samples).
+       (``make mismatch``, 100 samples); the cycle test (tests/test_rb_cal.py) with the two-flop synchroniser,
+       which moves the calibration to 220.25 periods.
    * - Dummies that share a diffusion with a unit's drain are extra devices on x or y, and LVS fails.
      - minor
      - Every dummy sits on its own diffusion with drain, gate and source on its rail.
@@ -113,8 +116,9 @@ simulation of the first landing.
    * - Once rb_opamp has its layout, a fault patched into its schematic moves no figure, and a layout fault that
        only breaks the common centroid passes every check.
      - minor
-     - The model fault is a slip in rb_caps (with the model). The layout fault is a wiring slip, caught by LVS.
-     - The layout fault tests/faults/layout_dac_drops_crossed.patch (lvs).
+     - The model fault is a slip in rb_caps. The layout fault is a wiring slip, caught by LVS.
+     - The model fault tests/faults/caps_cq_five_units.patch (corner_freq reads 313.9 Hz at tt); the layout
+       fault tests/faults/layout_dac_drops_crossed.patch (lvs).
    * - ``make layout`` runs LVS and fails on a mismatch, so a layout fault built by it counts as no catch.
      - minor
      - ``make layout-gds`` draws without LVS and serves as the fault's build.
@@ -122,5 +126,7 @@ simulation of the first landing.
    * - .noise over 0.5 to 250 Hz gives only the baseband part of each op-amp's noise. The wideband part sampled
        over the closed-loop bandwidth adds about 13 uV in band.
      - minor
-     - The noise bench will add a sampled term for each integrator and call the whole figure an estimate.
-     - Not built yet; listed as open.
+     - The noise bench adds a sampled term for each integrator and calls the whole figure an estimate. The
+       sampled terms reach the output with the integrators' offset gains (3.4 and 1.4), so they come to 70.8
+       and 37.8 uV at tt rather than 13 uV, and the op-amps' flicker noise adds 55.0 and 24.4 uV.
+     - Row output_noise (stretch): the noise bench, 106.4 uV at tt.

@@ -109,7 +109,9 @@ as in sign-off, unless SCHEMATIC=1 is given, and STRICT=1 runs the strict numeri
 and runs sign-off's model bench at that corner (the op-amp's block runs, the real-number model, and the filter at
 preset trim codes against it, about 2.5 minutes), prints its figures and plots the model's frequency response to
 build/model/. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
-ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot.
+ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot, and
+`make datasheet` writes doc/datasheet.md with its step and frequency-response plots from the last `signoff run`
+and the records.
 
 Two longer runs write records to doc/records/. `make crossings` runs each block's shortest bench and the filter at
 the crossings of the specification's ranges (about 11 minutes on 8 cores), and `make mismatch` runs the trim bench

@@ -22,17 +22,17 @@ Made by `make crossings`, which runs signoff sim of benches/crossings.toml (the 
 | Crossing | Gain dB | PM deg | DNL LSB | Step mV | Gap ns | Ron kOhm | Latch ns | Vos0 mV | Vos mV | Code |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss, 1.98 V, 0 C, RC high | 84.3 | 65.3 | 0.046 | 0.290 | 33.3 | 9.1 | 10.0 | -0.559 | -0.113 | 30 |
-| ss, 1.62 V, 70 C, RC high | 82.2 | 65.2 | 0.039 | 0.330 | 42.7 | 40.6 | 13.3 | -0.763 | 0.082 | 29 |
-| ff, 1.62 V, 70 C, RC low | 82.1 | 60.8 | 0.039 | 0.331 | 31.6 | 23.2 | 8.7 | -0.774 | 0.084 | 29 |
-| ff, 1.98 V, 0 C, RC low | 84.2 | 60.5 | 0.046 | 0.290 | 24.0 | 7.2 | 6.3 | -0.557 | -0.110 | 30 |
-| ff, 1.62 V, 70 C, RC high | 82.1 | 65.9 | 0.039 | 0.331 | 37.4 | 23.2 | 8.4 | -0.774 | 0.084 | 29 |
-| ff, 1.98 V, 0 C, RC high | 84.2 | 66.0 | 0.046 | 0.290 | 30.5 | 7.2 | 6.0 | -0.557 | -0.110 | 30 |
-| ss, 1.62 V, 0 C, RC low | 82.3 | 59.9 | 0.033 | 0.263 | 35.0 | 61.5 | 13.1 | -0.663 | 0.013 | 29 |
-| ff, 1.98 V, 70 C, RC high | 83.8 | 66.0 | 0.052 | 0.357 | 34.2 | 8.9 | 7.3 | -0.691 | -0.119 | 30 |
-| sf, 1.62 V, 0 C, RC typical | 80.5 | 63.2 | 0.031 | 0.260 | 34.4 | 32.5 | 8.2 | -0.747 | -0.075 | 29 |
-| fs, 1.62 V, 0 C, RC typical | 82.9 | 62.9 | 0.035 | 0.267 | 36.9 | 54.2 | 12.4 | -0.629 | 0.055 | 29 |
-| sf, 1.98 V, 70 C, RC typical | 83.7 | 63.4 | 0.050 | 0.354 | 28.9 | 9.6 | 7.5 | -0.702 | -0.129 | 30 |
-| fs, 1.98 V, 70 C, RC typical | 83.8 | 63.7 | 0.060 | 0.361 | 32.7 | 10.1 | 10.8 | -0.668 | -0.114 | 30 |
+| ss, 1.62 V, 70 C, RC high | 82.2 | 65.2 | 0.039 | 0.330 | 42.7 | 40.6 | 13.3 | -0.770 | 0.082 | 29 |
+| ff, 1.62 V, 70 C, RC low | 82.1 | 60.8 | 0.039 | 0.331 | 31.6 | 23.2 | 8.7 | -0.790 | 0.084 | 29 |
+| ff, 1.98 V, 0 C, RC low | 84.2 | 60.5 | 0.046 | 0.290 | 24.0 | 7.2 | 6.3 | -0.556 | -0.110 | 30 |
+| ff, 1.62 V, 70 C, RC high | 82.1 | 65.9 | 0.039 | 0.331 | 37.4 | 23.2 | 8.4 | -0.790 | 0.084 | 29 |
+| ff, 1.98 V, 0 C, RC high | 84.2 | 66.0 | 0.046 | 0.290 | 30.5 | 7.2 | 6.0 | -0.556 | -0.110 | 30 |
+| ss, 1.62 V, 0 C, RC low | 82.3 | 59.9 | 0.033 | 0.263 | 35.0 | 61.5 | 13.1 | -0.662 | 0.013 | 29 |
+| ff, 1.98 V, 70 C, RC high | 83.8 | 66.0 | 0.052 | 0.357 | 34.2 | 8.9 | 7.3 | -0.713 | -0.119 | 30 |
+| sf, 1.62 V, 0 C, RC typical | 80.5 | 63.2 | 0.031 | 0.260 | 34.4 | 32.5 | 8.2 | -0.746 | -0.075 | 29 |
+| fs, 1.62 V, 0 C, RC typical | 82.9 | 62.9 | 0.035 | 0.267 | 36.9 | 54.2 | 12.4 | -0.628 | 0.055 | 29 |
+| sf, 1.98 V, 70 C, RC typical | 83.7 | 63.4 | 0.050 | 0.354 | 28.9 | 9.6 | 7.5 | -0.725 | -0.129 | 30 |
+| fs, 1.98 V, 70 C, RC typical | 83.8 | 63.7 | 0.060 | 0.361 | 32.7 | 10.1 | 10.8 | -0.678 | -0.114 | 30 |
 
 Gain and PM are the worse of op-amps A and B into their switched loads, DNL and Step the trim DAC's, Gap the smallest phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, Vos and Code the offset of op-amp A before and after its search and the code found (trim bench).
 
@@ -40,18 +40,18 @@ Gain and PM are the worse of op-amps A and B into their switched loads, DNL and 
 
 | Crossing | Vos A mV | Vos B mV | Cal periods | Power uW | DC gain dB | Step error % | Excursion mV |
 |---|---|---|---|---|---|---|---|
-| ss, 1.98 V, 0 C, RC high | -0.113 | -0.113 | 219.3 | 3.754 | -0.0049 | 1.432 | 0.80 |
-| ss, 1.62 V, 70 C, RC high | 0.082 | 0.082 | 219.3 | 3.052 | -0.0075 | 1.422 | 0.59 |
-| ff, 1.62 V, 70 C, RC low | 0.084 | 0.084 | 219.3 | 3.074 | -0.0086 | 1.408 | 0.67 |
-| ff, 1.98 V, 0 C, RC low | -0.110 | -0.110 | 219.3 | 3.790 | -0.0045 | 1.434 | 0.87 |
-| ff, 1.62 V, 70 C, RC high | 0.084 | 0.084 | 219.3 | 3.075 | -0.0075 | 1.419 | 0.60 |
-| ff, 1.98 V, 0 C, RC high | -0.110 | -0.110 | 219.3 | 3.788 | -0.0048 | 1.433 | 0.80 |
-| ss, 1.62 V, 0 C, RC low | 0.013 | 0.013 | 219.3 | 3.038 | -0.0075 | 1.410 | 0.26 |
-| ff, 1.98 V, 70 C, RC high | -0.119 | -0.119 | 219.3 | 3.821 | -0.0044 | 1.441 | 0.82 |
-| sf, 1.62 V, 0 C, RC typical | -0.075 | -0.075 | 219.3 | 3.066 | -0.0068 | 1.416 | 0.28 |
-| fs, 1.62 V, 0 C, RC typical | 0.055 | 0.055 | 219.3 | 3.034 | -0.0078 | 1.410 | 0.45 |
-| sf, 1.98 V, 70 C, RC typical | -0.129 | -0.129 | 219.3 | 3.822 | -0.0047 | 1.437 | 0.90 |
-| fs, 1.98 V, 70 C, RC typical | -0.114 | -0.114 | 219.3 | 3.770 | -0.0048 | 1.437 | 0.81 |
+| ss, 1.98 V, 0 C, RC high | -0.113 | -0.113 | 220.3 | 3.754 | -0.0049 | 1.432 | 0.80 |
+| ss, 1.62 V, 70 C, RC high | 0.082 | 0.082 | 220.3 | 3.052 | -0.0075 | 1.422 | 0.59 |
+| ff, 1.62 V, 70 C, RC low | 0.084 | 0.084 | 220.3 | 3.074 | -0.0086 | 1.408 | 0.67 |
+| ff, 1.98 V, 0 C, RC low | -0.110 | -0.110 | 220.3 | 3.790 | -0.0045 | 1.434 | 0.87 |
+| ff, 1.62 V, 70 C, RC high | 0.084 | 0.084 | 220.3 | 3.075 | -0.0075 | 1.419 | 0.60 |
+| ff, 1.98 V, 0 C, RC high | -0.110 | -0.110 | 220.3 | 3.788 | -0.0048 | 1.433 | 0.80 |
+| ss, 1.62 V, 0 C, RC low | 0.013 | 0.013 | 220.3 | 3.038 | -0.0075 | 1.410 | 0.26 |
+| ff, 1.98 V, 70 C, RC high | -0.119 | -0.119 | 220.3 | 3.821 | -0.0044 | 1.441 | 0.82 |
+| sf, 1.62 V, 0 C, RC typical | -0.075 | -0.075 | 220.3 | 3.066 | -0.0068 | 1.416 | 0.28 |
+| fs, 1.62 V, 0 C, RC typical | 0.055 | 0.055 | 220.3 | 3.034 | -0.0078 | 1.410 | 0.45 |
+| sf, 1.98 V, 70 C, RC typical | -0.129 | -0.129 | 220.3 | 3.822 | -0.0047 | 1.437 | 0.90 |
+| fs, 1.98 V, 70 C, RC typical | -0.114 | -0.114 | 220.3 | 3.770 | -0.0048 | 1.437 | 0.81 |
 
 ## Rows as signoff sim judged them
 
@@ -59,7 +59,7 @@ Gain and PM are the worse of op-amps A and B into their switched loads, DNL and 
 |---|---|---|---|---|---|---|---|
 | Residual input offset of op-amp A after trim (transistors) | at most 0.6 | 0.12866 | mV | sf_hot | 0.013327 | 0.12866 | met on the schematic |
 | Residual input offset of op-amp B after trim (transistors) | at most 0.6 | 0.12866 | mV | sf_hot | 0.013305 | 0.12866 | met on the schematic |
-| Clock periods from reset release to calibration done (transistors) | at most 256 | 219.25 | periods | ss_hot | 219.25 | 219.25 | met on the schematic |
+| Clock periods from reset release to calibration done (transistors) | at most 256 | 220.25 | periods | ss_hot | 220.25 | 220.25 | met on the schematic |
 | Supply power after calibration, at typical, 1.8 V and 27 C (transistors) | at most 4 | 3.8221 | uW | sf_hot | 3.0336 | 3.8221 | met on the schematic |
 | Passband DC gain (transistors) | at least -0.25, at most 0.25 | -0.0086 | dB | ff_hot_1v62 | -0.0086 | -0.0044 | met on the schematic |
 | Calibrated filter against the ideal 250 Hz Butterworth, 200 mV step over 200 clock periods, at typical (transistors) | at most 3 | 1.441 | % | ff_hot_high_rc | 1.4081 | 1.441 | met on the schematic |
