@@ -24,6 +24,7 @@ CELLS = ("rb_opamp", "rb_bias", "rb_latch", "rb_phases", "rb_tgate", "rb_caps", 
 PRESET_CODE = 29
 ATTENUATION_HZ = 1000.0
 INCLUDE = re.compile(r"(?m)^\.include[ \t]+\.\./circuits/(\w+)\.spice[ \t]*\n?")
+LOCAL_INCLUDE = re.compile(r"(?m)^\.include[ \t]+([\w.-]+)[ \t]*$")
 # The filter run starts from its operating point, which is the model's zero state only if ngspice found it.
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op started")
 SETTLE_TIMES = {"topen": 20e-6, "tdown": 30e-6, "tup": 70e-6, "tsmall": 110e-6, "tback": 150e-6, "tstop": 190e-6}
@@ -57,6 +58,8 @@ def compose(text, header, netlist):
         circuits += "\n".join(line for line in biquad.split("\n") if not line.lower().startswith(".include"))
     parts = INCLUDE.split(body)
     body = parts[0] + circuits + "".join(part for index, part in enumerate(parts[1:], 1) if index % 2 == 0)
+    # The bench's own include files, such as the loads of opamp_ac, lie beside it.
+    body = LOCAL_INCLUDE.sub(lambda match: f'.include "{ROOT / "benches" / match.group(1)}"', body)
     return f"{title}\n{body}"
 
 

@@ -17,23 +17,7 @@ module tb_rb_cal;
     logic [5:0] trim_a, trim_b;
     logic       rnd_a, rnd_b, fb_a, cm_a, fb_b, cm_b, sel_b, latch_clk, run, done;
 
-    rb_cal dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .cmp       (cmp),
-        .trim_a    (trim_a),
-        .trim_b    (trim_b),
-        .rnd_a     (rnd_a),
-        .rnd_b     (rnd_b),
-        .fb_a      (fb_a),
-        .cm_a      (cm_a),
-        .fb_b      (fb_b),
-        .cm_b      (cm_b),
-        .sel_b     (sel_b),
-        .latch_clk (latch_clk),
-        .run       (run),
-        .done      (done)
-    );
+    rb_cal dut (.*);
 
     task automatic show(input string label, input int index);
         $display("%s %0d %b %b %b %b %b %b %b %b %b %b %b %b", label, index, done, run, latch_clk,

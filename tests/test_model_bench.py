@@ -134,6 +134,10 @@ def test_loop_gain_bench_gets_the_corner_the_netlist_and_the_code():
     deck = model_bench.opamp_ac(model_bench.compose(model_bench.bench_text("opamp_ac.sp"), "H.spice", "N.spice"), 29)
     assert '.include "H.spice"\n.include "N.spice"\n' in deck
     assert "../circuits" not in deck
+    # the bench's own loads lie beside it, and every include of the deck must name a file that is there
+    assert f'.include "{ROOT / "benches" / "loads.inc"}"' in deck
+    for name in re.findall(r'(?m)^\.include "?([^"\n]+)"?$', deck):
+        assert name in ("H.spice", "N.spice") or Path(name).is_file(), name
     # 29 is 011101, bit 5 first
     assert re.findall(r"(?m)^rt\d (\w+) t\d 1k$", deck) == ["lo", "hi", "hi", "hi", "lo", "hi"]
 
