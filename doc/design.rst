@@ -602,7 +602,7 @@ SDC above. check_setup must find no unconstrained path, and then the worst setup
 own metrics. A missing tool, a failed step or a report that can't be read stops the script with an error, and no
 figure is printed.
 
-``signoff sim signoff/redbiquad.toml flow`` gave these figures in 75 s on 2 cores:
+The sign-off run of CI (bench flow, on the RTL with its reset synchroniser) gave these figures in 81 s on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -611,18 +611,19 @@ figure is printed.
      - Slow
      - Fast
    * - Worst setup slack, 5% derate
-     - 97.74 ns
-     - 99.25 ns
+     - 97.77 ns
+     - 99.26 ns
    * - Worst hold slack, 5% derate
-     - 0.878 ns
-     - 0.283 ns
+     - 0.478 ns
+     - 0.207 ns
    * - Router violations
      - 0
      -
 
 The setup slack is the 100 ns output budget less about 2 ns, so the logic itself has the whole 30.5 us period
-to spare. The hold slack is set by a state flop feeding itself through two gates. The block has 332 cells
-(75 of them well taps, 37 flops, 8 in the clock tree) on 2304.7 um2.
+to spare. The block has 284 cells on 2129.5 um2. A first run on the RTL before its synchroniser had 332 cells
+(75 of them well taps, 37 flops, 8 in the clock tree) on 2304.7 um2, and its hold slack (0.88 and 0.28 ns) was
+set by a state flop feeding itself through two gates.
 
 The logic's power comes from OpenSTA's report_power in the flow's final report, which assumes its default
 activity: every input other than clk toggles 0.1 times a clock period with a duty of 0.5, the toggles spread
@@ -638,21 +639,22 @@ which is the state after calibration, where only the clock runs.
      - Power
    * - slow, 1.60 V, 100 C (flow's report)
      - OpenSTA's default
-     - 1570 nW, 95% of it leakage
+     - 1520 nW
    * - fast, 1.95 V, -40 C (flow's report)
      - OpenSTA's default
-     - 238 nW
+     - 287 nW
    * - typical, 1.8 V, 25 C
      - OpenSTA's default
-     - 105.3 nW
+     - 107.8 nW
    * - typical, 1.8 V, 25 C
      - clock only
-     - 98.4 nW
+     - 105.5 nW
 
-With only the clock running, 48.4 nW of the typical figure is the clock tree and 49.5 nW the flops' clock pins,
-and leakage is about 1 nW. The slow figure is at 100 C, 30 C above the specification's range, so its leakage is
-an upper bound. The logic draws no current in the transistor benches, where it is co-simulated, so the filter's
-``power`` row does not include these 98 nW.
+On the first run, before the synchroniser, 48.4 nW of the 98.4 nW that the clock alone took at typical went to
+the clock tree and 49.5 nW to the flops' clock pins, leakage was about 1 nW, and 95% of the slow figure was
+leakage. The slow figure is at 100 C, 30 C above the specification's range, so its leakage is an upper bound. The
+logic draws no current in the transistor benches, where it is co-simulated, so the filter's ``power`` row does
+not include these 106 nW, and the datasheet adds them.
 
 The script prints the figures as setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
 hold_slack_fast_ns and route_violations, which rows ``flow_setup_slow`` to ``flow_route`` hold, and as

@@ -134,6 +134,14 @@ Filter run 2.7 times longer on Magic's extraction
 Model
 -----
 
+Model bench void in its first CI run
+   The loop-gain bench gained an include file of its own (benches/loads.inc, the integrating-phase loads that it
+   shares with the noise bench), and the model bench, which composes its decks from that bench, left the relative
+   include in place. ngspice could not find it in the run folder, every model run failed, and corner_freq,
+   model_agreement and attenuation_1k read nothing at all three corners. The model bench now resolves a bench's
+   own includes beside the bench, and a test checks that every include of the composed deck names a file that
+   exists.
+
 Settling time constant of the model's step run read 0.14 to 0.95 us
    The first step run put CintB on the summing node as the input capacitor, and a second one stepped Cin in the
    configuration of integrator A in phase 2. Both fitted a time constant to the time between 10% and 1% of the

@@ -36,7 +36,7 @@ def test_results_table_puts_each_corner_in_its_column(tmp_path):
     (tmp_path / "table.md").write_text(TABLE)
     lines = datasheet.results_table(ROWS, datasheet.read_values(tmp_path / "values.csv"),
                                     datasheet.read_status(tmp_path / "table.md"))
-    assert lines[2] == ("| offset_a (mV) | at most 0.6 | 0.1343 | 0.0134 | 0.1192 | met on the schematic | "
+    assert lines[2] == ("| offset_a (mV) | at most 0.6 | 0.1343 | 0.0134 | 0.1192 | met | "
                         f"{datasheet.SOURCES['filter']} |")
     assert lines[3].startswith("| offset_a_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | -0.1523 |  |  |")
     assert lines[4] == "| corner_freq (Hz) | at least 240, at most 260 | 250.7 | 249.9 | 262 | missed | model |"
@@ -107,3 +107,11 @@ def test_command_log_figures(tmp_path):
     log.write_text("cells = many\n")
     with pytest.raises(datasheet.DatasheetError, match="cells reads 'many'"):
         datasheet.command_figures(log)
+
+
+def test_status_words():
+    assert datasheet.verdict_word("met on the schematic") == "met"
+    assert datasheet.verdict_word("missed on the schematic (stretch)") == "missed (stretch)"
+    assert datasheet.verdict_word("met") == "met"
+    with pytest.raises(datasheet.DatasheetError, match="does not know"):
+        datasheet.verdict_word("passed somehow")

@@ -19,42 +19,56 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of this revision's code (590 s on 8 cores): `signoff run signoff/rb_opamp.toml`
-gave SIGNOFF PASS, and `signoff run signoff/redbiquad.toml` gave SIGNOFF OPEN, with the model, the logic's own
-benches and its flow still open. The op-amps are simulated from their extracted layout (capacitance only, folded
-into kit devices with m and mult), and every other block from its schematic with junction areas and estimated wire
-loads. The corners are the specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with
-high resistors and capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The limits are the
-specification's, except the last eight rows, which are the project's own.
+Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic (856 s
+on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
+The op-amps are simulated from their extracted layout (capacitance only, folded into kit devices with m and mult),
+and every other block from its schematic with junction areas and estimated wire loads. The corners are the
+specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and
+capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The datasheet (doc/datasheet.md, written by `make
+datasheet` from that run) has every row with the source of each figure, and the plots of the step and frequency
+responses.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| offset_a, residual offset of op-amp A (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
-| offset_b, residual offset of op-amp B (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
-| offset_a_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | |
-| offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.141 | | |
-| calibration_time (periods) | at most 256 | 219.25 | 219.25 | 219.25 |
-| power (uW) | at most 4, tt only | 3.41 | | |
-| dc_gain (dB) | -0.25 to 0.25 | -0.008 | -0.008 | -0.004 |
-| function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 |
-| opamp_gain, extracted, worse of A and B (dB) | at least 66 | 83.5 | 82.3 | 83.8 |
-| opamp_pm, extracted, worse of A and B (deg) | at least 55 | 62.8 | 65.3 | 60.9 |
-| dac_dnl (LSB) | at most 0.5 | 0.042 | 0.033 | 0.052 |
-| phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 |
-| phases_hot_low_supply, at 1.62 V and 70 C (ns) | at least 10 | 36.3 | 42.7 | 31.6 |
-| switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 |
-| trim_residual, op-amp A after its search alone (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 |
-| trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | |
-| latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 |
-| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 |
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| offset_a, offset_b, residual offsets (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
+| offset_a_mismatch, offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152, 0.141 | | | transistors |
+| calibration_time (periods) | at most 256 | 220.25 | 220.25 | 220.25 | transistors |
+| power (uW) | at most 4, tt only | 3.41 | | | transistors |
+| dc_gain (dB) | -0.25 to 0.25 | -0.008 | -0.008 | -0.004 | transistors |
+| function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 | transistors |
+| opamp_gain, worse of A and B (dB) | at least 66 | 83.5 | 82.3 | 83.8 | extracted |
+| opamp_pm, worse of A and B (deg) | at least 55 | 62.8 | 65.3 | 60.9 | extracted |
+| corner_freq (Hz) | 240 to 260 | 250.74 | 250.73 | 250.74 | model |
+| model_agreement (% of the step) | at most 1 | 0.091 | 0.033 | 0.205 | model and transistors |
+| attenuation_1k, stretch (dB) | at least 22 | 24.44 | 24.44 | 24.44 | model |
+| output_noise, stretch (uV) | at most 25 | 106.4 | 101.8 | 117.0 | estimate |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 97.8, 99.3 | | | routed logic |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.48, 0.21 | | | routed logic |
+| flow_route (violations) | 0 | 0 | | | routed logic |
+| dac_dnl (LSB) | at most 0.5 | 0.042 | 0.033 | 0.052 | schematic |
+| phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 | schematic |
+| phases_hot_low_supply, at 1.62 V and 70 C (ns) | at least 10 | 36.3 | 42.7 | 31.6 | schematic |
+| switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 | schematic |
+| trim_residual, op-amp A after its search alone (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
+| trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | | transistors |
+| latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 | schematic |
+| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 | transistors |
 
-The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its phase margin on
-Magic's own extraction is the same as above. Op-amp A is the worse of the two in both op-amp rows, by 0.6 deg of
-phase margin, because its load in phase 2 carries CQ and C3. Before trim the offsets are -0.63 mV (A) and
--0.76 mV (B) at tt, and the search ends on code 29 for both. The op-amp's unity-gain frequency into its switched
-load is 177 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV at ss_cold and 0.36 mV at ff_hot. Over the 8
-mismatch samples the codes run from 21 to 35. The output noise (stretch row) and the attenuation at 1 kHz, which
-reads the model, have no bench yet, and signoff/pending lists every open item with its reason.
+The limits are the specification's, except the last eight rows, which are the project's own. Every row is met
+except the stretch row output_noise, which gates nothing and which the noise estimate misses by four times: the
+op-amps' flicker noise and their sampled wideband noise reach the output with the integrators' offset gains (3.4
+and 1.4), on top of 35 uV of kT/C (design notes, section Noise). signoff/pending lists it with its figure. The four
+planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
+drawn core) are each caught.
+
+The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Op-amp A is the worse of
+the two in both op-amp rows, by 0.6 deg of phase margin, because its load in phase 2 carries CQ and C3. Before trim
+the offsets are -0.63 mV (A) and -0.76 mV (B) at tt, and the search ends on code 29 for both. The op-amp's
+unity-gain frequency into its switched load is 177 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV at
+ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the codes run from 21 to 35. The logic's own power at
+tt, with only its clock running after calibration, is about 0.1 uW from the flow's routed block, which brings the
+whole IP to 3.52 uW.
 
 Two longer runs outside CI back these figures. Over 100 mismatch samples at tt (`make mismatch`) the worst residual
 of op-amp A after its search is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and the codes
