@@ -12,6 +12,8 @@ import sys
 import time
 from pathlib import Path
 
+import run_log
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "rb_cal.sdc"
@@ -39,10 +41,10 @@ def number(text, where):
 
 def read_figure(text, name):
     """The last value printed as 'name = number'."""
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise FlowError(f"no line '{name} = number'")
-    return number(found[-1], name)
+    try:
+        return run_log.figure(text, name)
+    except run_log.FigureError as problem:
+        raise FlowError(f"the timing session printed {problem}") from None
 
 
 def corner_timing(text):

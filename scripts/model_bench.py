@@ -15,6 +15,7 @@ import numpy as np
 
 import kit
 import model
+import run_log
 import step_error
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,15 +105,10 @@ def figures(text, names, run):
     """The last 'name = number' of each name in a log."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-        if not found:
-            raise BenchError(f"the {run} run printed no {name}")
         try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise BenchError(f"the {run} run printed {name} = {found[-1]!r}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"the {run} run printed {name} = {found[-1]}")
+            values[name] = run_log.figure(text, name)
+        except run_log.FigureError as problem:
+            raise BenchError(f"the {run} run printed {problem}") from None
     return values
 
 

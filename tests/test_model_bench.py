@@ -24,8 +24,8 @@ def test_figures_take_the_last_value_of_each_name():
 
 @pytest.mark.parametrize("text, message", [
     ("gain_a_db = 83\n", "printed no ugf_a_hz"),
-    ("gain_a_db = 83\nugf_a_hz = fast\n", "ugf_a_hz = 'fast', not a number"),
-    ("gain_a_db = nan\nugf_a_hz = 1e5\n", "gain_a_db = nan"),
+    ("gain_a_db = 83\nugf_a_hz = fast\n", "ugf_a_hz reads 'fast'"),
+    ("gain_a_db = nan\nugf_a_hz = 1e5\n", "gain_a_db reads 'nan'"),
 ])
 def test_missing_or_garbled_figure_fails(text, message):
     with pytest.raises(model_bench.BenchError, match=re.escape(message)):
@@ -218,7 +218,7 @@ def test_ngspice_exit_code_fails_the_bench(signoff_run, capsys):
 
 
 @pytest.mark.parametrize("log, message", [
-    ((CASES / "model_opamp_ac_garbled.log").read_text(), "printed ugf_b_hz = '1.76e+05kHz', not a number"),
+    ((CASES / "model_opamp_ac_garbled.log").read_text(), "printed ugf_b_hz reads '1.76e+05kHz'"),
     ("", "printed no gain_a_db"),
 ])
 def test_garbled_or_missing_loop_gain_result_fails(signoff_run, capsys, log, message):
