@@ -19,7 +19,7 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic (856 s
+Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic (852 s
 on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
 The op-amps are simulated from their extracted layout (capacitance only, folded into kit devices with m and mult),
 and every other block from its schematic with junction areas and estimated wire loads. The corners are the
