@@ -258,7 +258,7 @@ def need(figures, names, where):
     return [figures[name] for name in names]
 
 
-def document(run, rows, values, status, verdicts, figures, record, made):
+def document(rows, values, status, verdicts, figures, record, made):
     """The datasheet's text."""
     power_uw = values["power"]["tt"]
     logic_nw, logic_idle_nw, cells, area = need(figures["flow"], ["power_tt_nw", "power_tt_idle_nw", "cells", "area_um2"],
@@ -342,8 +342,8 @@ def main(argv=None):
         verdicts = {}
         verdicts["redbiquad"], _ = read_verdict(run / "redbiquad" / "report.json")
         verdicts["rb_opamp"], opamp_figures = read_verdict(run / "rb_opamp" / "report.json")
-        for name in ("power", "corner_freq", "model_agreement", "attenuation_1k"):
-            if not {"tt", "ss_cold", "ff_hot"} <= set(values.get(name, {})) and name != "power":
+        for name in ("corner_freq", "model_agreement", "attenuation_1k"):
+            if not set(CORNERS) <= set(values.get(name, {})):
                 raise DatasheetError(f"the run has no {name} at every corner")
         if "tt" not in values.get("power", {}):
             raise DatasheetError("the run has no power at tt")
@@ -353,7 +353,7 @@ def main(argv=None):
         model_run = run / "redbiquad" / "spec" / "model" / "tt"
         step = read_table_file(model_run / "model_step.txt", ["period", "transistor_mv", "model_mv"])
         response = read_table_file(model_run / "model_response.txt", ["frequency_hz", "gain_db"])
-        text = document(args.signoff, rows, values, status, verdicts, figures, record,
+        text = document(rows, values, status, verdicts, figures, record,
                         commit(run.resolve().parents[1]))
     except DatasheetError as problem:
         print(f"datasheet: {problem}", file=sys.stderr)
