@@ -540,6 +540,13 @@ terms take the op-amp's whole output noise as an error of the summing node, whic
 bandwidth, and they take the error at the end of the hold phase to be as large as at the end of the integrating
 phase.
 
+Three attempts at the row were run on the schematic (the design failures, section Output noise): the input pair
+and mirror at four times the area cut the flicker terms by 1.8 times but left 47.8 deg of phase margin at ff_hot;
+four times Cc and a filtered bias line cut the sampled terms to 47.3 and 26.1 uV; both with twice the capacitor
+array read 60.6 uV at tt with every filter row met. kT/C alone is still 25.2 uV there, and the load of the array
+that the row needs would take about 14 uW in the op-amps' second stages, so the row is out of reach within the
+4 uW of the power row. None of the attempts is in the design, which stays as drawn and signed off.
+
 Logic flow
 ----------
 

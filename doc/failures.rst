@@ -225,3 +225,45 @@ KLayout settings written to /.klayout in a run with HOME empty
    The flow's GDS step runs KLayout, which makes its settings folder in the home folder, and with HOME empty
    that was the root of the file system. The script gives the flow's tools a home folder and a Qt run-time
    folder of their own inside the run folder.
+
+Output noise (stretch row)
+--------------------------
+
+The three attempts below are schematic runs of the noise bench, ``signoff sim CONFIG noise --corner
+tt,ss_cold,ff_hot --samples 0``, where CONFIG is signoff/redbiquad.toml without the drawn core's [[cell]] entry,
+on a copy of circuits/ with the edits listed; opamp_ac and the filter ran the same way where named. Figures are
+uV rms at tt with the range over the three corners. On the unchanged schematic the same runs read 106.8 uV
+(102.5 to 117.7): opamp_a 54.6, opamp_b 24.2, sampled_a 71.5, sampled_b 38.3, kT/C 35.4. None of the edits is
+in the design.
+
+Attempt 1, flicker noise: input pair and mirror at four times the area
+   The band's input-referred noise is 15.9 uV, shared almost equally by the flicker noise of M1, M2, M3 and M4.
+   The pair went to W=28 L=7 and the mirror to W=20 L=4 (same W/L). opamp_a fell to 30.1 uV and opamp_b to
+   13.6 uV, but sampled_a rose to 77.1 uV, and the sum read 99.8 uV (90.9 to 113.0). The larger gates put the
+   mirror pole near the unity-gain frequency: phase margin 50.2 deg at tt and 47.8 deg at ff_hot, below the 55
+   deg of opamp_pm.
+
+Attempt 2, sampled wideband noise: Cc four times, the bias line filtered
+   The sampled term is the op-amp's output noise above half the clock. Cc of 2 pF and 4 pF cut sampled_a from
+   71.5 to 60.5 and 54.8 uV, not the halving that kT/Cc predicts, because the largest parts above 16 kHz come from
+   the bias diode on vbn, M7, Rz and M6, which Cc does not shape. With Cc = 4 pF, rb_bias's resistor at 1 MOhm
+   (l=980) and 10 pF MIM on vbn, sampled_a read 47.3 and sampled_b 26.1 uV, and the sum 88.0 uV (88.0 to 94.7).
+   Phase margin rose to 84 deg and the unity-gain frequency fell from 194 to 51 kHz.
+
+Attempt 3, all of the above with the capacitor array at twice the area
+   With attempts 1 and 2 together and rb_caps' unit cell at 9.79 um square (its bottom-plate loads doubled), the
+   terms read opamp_a 29.8, opamp_b 13.4, sampled_a 38.7, sampled_b 21.6 and kT/C 25.2 uV, and the sum 60.6 uV
+   (59.6 to 66.3), the best figure. Phase margin was 76.0 deg at ff_hot. The filter bench on the same copy met
+   every row at tt and ss_cold: step error 1.420% and 1.424%, power 3.41 uW, dc_gain -0.007 dB. It is not in the
+   design: it misses the row by 2.4 times, changes the sizes that the architecture fixes for the drawn core (Cc,
+   the input pair, the unit cell), and needs the same review as any change of the architecture.
+
+Why the row is out of reach at 4 uW
+   kT/C alone reads 25.2 uV at twice the array, so the row needs more than twice the capacitance with silent
+   op-amps. With the five terms near 11 uV each, the array must grow about ten times (the square of kT/C goes as
+   1/C) and the op-amps' terms fall up to 3.5 times from attempt 3. Attempt 3 already runs the op-amps at a
+   unity-gain frequency of 51 kHz, about four time constants of β·GB in a half period, so the heavier load cannot
+   be met by lowering GB further; the second stage's non-dominant pole gm6/CL must follow the load, and in weak
+   inversion gm6 follows the current. Five times the load of attempt 3 takes about five times I6 (755 nA to 3.8 uA
+   in each op-amp), about 14 uW of supply against the 4 uW of the power row, before the flicker noise is cut
+   further.

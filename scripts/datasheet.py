@@ -107,6 +107,22 @@ def read_verdict(path):
     return report["verdict"], report.get("figures", {})
 
 
+def read_pending(path):
+    """[(key, reason)] of the open-items list: comment lines and blank lines aside, each row is a key and its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no open-items list {path}")
+    rows = []
+    for line in path.read_text().split("\n"):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2 or not re.fullmatch(r"[A-Za-z0-9_*:.\-]+", words[0]):
+            raise DatasheetError(f"{path}: not a key and a reason: {line[:80]!r}")
+        rows.append((words[0], words[1].strip()))
+    return rows
+
+
 def source(row):
     if row["name"] in OWN_SOURCES:
         return OWN_SOURCES[row["name"]]
@@ -258,7 +274,7 @@ def need(figures, names, where):
     return [figures[name] for name in names]
 
 
-def document(rows, values, status, verdicts, figures, record, made):
+def document(rows, values, status, verdicts, figures, record, pending, made):
     """The datasheet's text."""
     power_uw = values["power"]["tt"]
     logic_nw, logic_idle_nw, cells, area = need(figures["flow"], ["power_tt_nw", "power_tt_idle_nw", "cells", "area_um2"],
@@ -297,6 +313,12 @@ def document(rows, values, status, verdicts, figures, record, made):
         "the figure comes from. Rows with samples take the worst of their fixed-seed mismatch samples at tt. "
         "Stretch rows are printed and gate nothing.", ""]
     lines += results_table(rows, values, status)
+    lines += ["", "## Open items", ""]
+    if pending:
+        lines += ["From signoff/pending, the list of items not met or not built, which CI prints:", ""]
+        lines += [f"- {key}: {reason}" for key, reason in pending]
+    else:
+        lines += ["signoff/pending lists nothing."]
     lines += [
         "", "## Power", "",
         "| Part | tt, 1.8 V, 27 C | Source |", "|---|---|---|",
@@ -353,7 +375,8 @@ def main(argv=None):
         model_run = run / "redbiquad" / "spec" / "model" / "tt"
         step = read_table_file(model_run / "model_step.txt", ["period", "transistor_mv", "model_mv"])
         response = read_table_file(model_run / "model_response.txt", ["frequency_hz", "gain_db"])
-        text = document(rows, values, status, verdicts, figures, record,
+        pending = read_pending(ROOT / "signoff" / "pending")
+        text = document(rows, values, status, verdicts, figures, record, pending,
                         commit(run.resolve().parents[1]))
     except DatasheetError as problem:
         print(f"datasheet: {problem}", file=sys.stderr)

@@ -115,3 +115,21 @@ def test_status_words():
     assert datasheet.verdict_word("met") == "met"
     with pytest.raises(datasheet.DatasheetError, match="does not know"):
         datasheet.verdict_word("passed somehow")
+
+
+def test_pending_rows_keep_their_order_and_reasons(tmp_path):
+    (tmp_path / "pending").write_text("# open items\n\nzeta_row     second reason, with words\n"
+                                      "rb:spec:alpha  first reason\n")
+    assert datasheet.read_pending(tmp_path / "pending") == [("zeta_row", "second reason, with words"),
+                                                            ("rb:spec:alpha", "first reason")]
+    (tmp_path / "empty").write_text("# nothing open\n")
+    assert datasheet.read_pending(tmp_path / "empty") == []
+
+
+@pytest.mark.parametrize("text", ["lonely_key\n", "bad/key a reason\n"])
+def test_garbled_or_missing_pending_fails(tmp_path, text):
+    (tmp_path / "pending").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pending(tmp_path / "pending")
+    with pytest.raises(datasheet.DatasheetError, match="no open-items list"):
+        datasheet.read_pending(tmp_path / "absent")

@@ -58,7 +58,9 @@ responses.
 The limits are the specification's, except the last eight rows, which are the project's own. Every row is met
 except the stretch row output_noise, which gates nothing and which the noise estimate misses by four times: the
 op-amps' flicker noise and their sampled wideband noise reach the output with the integrators' offset gains (3.4
-and 1.4), on top of 35 uV of kT/C (design notes, section Noise). signoff/pending lists it with its figure. The four
+and 1.4), on top of 35 uV of kT/C (design notes, section Noise). Three attempts on the schematic, recorded in the
+design failures, came down to 60.6 uV at best and show the row out of reach within the 4 uW power row.
+signoff/pending lists it with its figure. The four
 planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
 drawn core) are each caught.
 
