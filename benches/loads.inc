@@ -1,4 +1,4 @@
-* integrating-phase loads of the two op-amps, built from the filter's own parts
+* switched loads of the two op-amps, built from the filter's own parts
 
 * op-amp A in phase 2
 * sa is A's summing node: CintA and CQ from v1, Cin from vcm, Cfb from vout, which sits still at vcm in this phase.
@@ -47,8 +47,8 @@ cw_n3_t n3_t vss 5f
 .ends load_a
 
 * op-amp B in phase 1
-* sb is B's summing node: CintB from vout and C3 from vcm. v1 sits still at vcm in this phase. vout also drives the
-* next stage, 1 pF sampled on phase 1.
+* sb is B's summing node: CintB from vout and C3 from vcm. v1 sits still at vcm in this phase, and the next stage,
+* which samples on phase 2, hangs on vout through its open switch.
 .subckt load_b vdd vss vout sb vcm on onb off offb
 xcaps_b vcm vcm mfb_t mfb_b m3_t m3_b vcm vcm vcm vcm sb vout vss rb_caps
 xsw_b_fb1 vdd vss vout mfb_b off offb rb_tgate
@@ -67,8 +67,8 @@ xfbb vdd vss vout sb off offb rb_tgate
 xcmb vdd vss vcm sb off offb rb_tgate
 xmux_b_b vdd vss vout latin_b off offb rb_tgate
 xmux_b_a vdd vss vcm latin_b on onb rb_tgate
-xnext_sample vdd vss vout next_in on onb rb_tgate
-xnext_dump vdd vss vcm next_in off offb rb_tgate
+xnext_sample vdd vss vout next_in off offb rb_tgate
+xnext_dump vdd vss vcm next_in on onb rb_tgate
 xnext_cap next_in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_sb sb vss 5f
 cw_vout vout vss 20f
@@ -78,3 +78,55 @@ cw_mfb_t mfb_t vss 5f
 cw_m3_b m3_b vss 5f
 cw_m3_t m3_t vss 5f
 .ends load_b
+
+* op-amp B in phase 2
+* B holds on CintB alone, while vout drives Cfb into A's summing node and the next stage samples it. sa is A's
+* summing node with every capacitor that reaches it in this phase, and A's output v1 sits still at vcm.
+.subckt load_b_hold vdd vss vout sb vcm on onb off offb
+xcaps_h nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa vcm sb vout vss rb_caps
+xsw_in1 vdd vss vcm nin_b off offb rb_tgate
+xsw_in2 vdd vss vcm nin_b on onb rb_tgate
+xsw_in3 vdd vss vcm nin_t off offb rb_tgate
+xsw_in4 vdd vss sa nin_t on onb rb_tgate
+xsw_fb1 vdd vss vout nfb_b on onb rb_tgate
+xsw_fb2 vdd vss vcm nfb_b off offb rb_tgate
+xsw_fb3 vdd vss vcm nfb_t off offb rb_tgate
+xsw_fb4 vdd vss sa nfb_t on onb rb_tgate
+xsw_q1 vdd vss vcm nq_b on onb rb_tgate
+xsw_q2 vdd vss vcm nq_b off offb rb_tgate
+xsw_q3 vdd vss vcm nq_t off offb rb_tgate
+xsw_q4 vdd vss sa nq_t on onb rb_tgate
+xsw_31 vdd vss vcm n3_b on onb rb_tgate
+xsw_32 vdd vss vcm n3_b off offb rb_tgate
+xsw_33 vdd vss vcm n3_t on onb rb_tgate
+xsw_34 vdd vss sb n3_t off offb rb_tgate
+xclr_in_b vdd vss vcm nin_b off offb rb_tgate
+xclr_in_t vdd vss vcm nin_t off offb rb_tgate
+xclr_fb_b vdd vss vcm nfb_b off offb rb_tgate
+xclr_fb_t vdd vss vcm nfb_t off offb rb_tgate
+xclr_q_b vdd vss vcm nq_b off offb rb_tgate
+xclr_q_t vdd vss vcm nq_t off offb rb_tgate
+xclr_3_b vdd vss vcm n3_b off offb rb_tgate
+xclr_3_t vdd vss vcm n3_t off offb rb_tgate
+xfba vdd vss vcm sa off offb rb_tgate
+xcma vdd vss vcm sa off offb rb_tgate
+xfbb vdd vss vout sb off offb rb_tgate
+xcmb vdd vss vcm sb off offb rb_tgate
+xmux_b_b vdd vss vout latin_b off offb rb_tgate
+xmux_b_a vdd vss vcm latin_b on onb rb_tgate
+xnext_sample vdd vss vout next_in on onb rb_tgate
+xnext_dump vdd vss vcm next_in off offb rb_tgate
+xnext_cap next_in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cw_sa sa vss 5f
+cw_sb sb vss 5f
+cw_vout vout vss 20f
+cw_latin_b latin_b vss 5f
+cw_nin_b nin_b vss 5f
+cw_nin_t nin_t vss 5f
+cw_nfb_b nfb_b vss 5f
+cw_nfb_t nfb_t vss 5f
+cw_nq_b nq_b vss 5f
+cw_nq_t nq_t vss 5f
+cw_n3_b n3_b vss 5f
+cw_n3_t n3_t vss 5f
+.ends load_b_hold

@@ -75,9 +75,9 @@ xbq vdd 0 vin vout vcm iref_n clk
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 ph2b rb_biquad
 
-* next stage: 1 pF sampled on phase 1 and dumped on phase 2
-xnext_sample vdd 0 vout next_in ph1 ph1b rb_tgate
-xnext_dump vdd 0 vcm next_in ph2 ph2b rb_tgate
+* next stage: 1 pF sampled on phase 2 and dumped on phase 1, as in the filter bench
+xnext_sample vdd 0 vout next_in ph2 ph2b rb_tgate
+xnext_dump vdd 0 vcm next_in ph1 ph1b rb_tgate
 xnext_cap next_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control

@@ -59,7 +59,7 @@ cw_out_s out_s 0 20f
 
 * integrator A as it stands in phase 2
 * CintA and CQ from the output, Cin taking the step and Cfb from vcm on the summing node, and C3 loading the
-* output. The pair's gate in weak inversion is an estimate, as in the loop-gain bench.
+* output
 iref_i vdd iref_i 100n
 rref_i vdd iref_i 1G
 xbias_i vdd 0 iref_i vbn_i rb_bias
@@ -68,7 +68,6 @@ xcaps_i sum_i drive_i sum_i vcm vcm out_i sum_i out_i sum_i out_i vcm vcm 0 rb_c
 vdrive_i drive_i_src 0 pwl(0 0.9 {tsmall} 0.9 {tsmall+20n} 1.3 {tback} 1.3 {tback+20n} 0.9)
 rdrive_i drive_i_src drive_i 1k
 xfb_i vdd 0 out_i sum_i fb fbb rb_tgate
-csum_i_gate sum_i 0 0.15p
 cw_sum_i sum_i 0 5f
 cw_out_i out_i 0 20f
 

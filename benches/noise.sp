@@ -1,4 +1,4 @@
-* redbiquad noise: each op-amp in its own integrating configuration, and the capacitors of the array
+* redbiquad noise: each op-amp in its integrating configuration, B also holding, and the capacitors of the array
 .include ../circuits/rb_bias.spice
 .include ../circuits/rb_opamp.spice
 .include ../circuits/rb_tgate.spice
@@ -51,6 +51,15 @@ xopb vdd 0 inp_b sb vout vbn_b t0 t1 t2 t3 t4 t5 rnd rb_opamp
 xload_b vdd 0 vout sb vcm on onb off offb load_b
 lfb_b vout sb 1e15
 
+* op-amp B holding in phase 2, while the next stage samples vout
+iref_h vdd iref_h 100n
+rref_h vdd iref_h 1G
+xbias_h vdd 0 iref_h vbn_h rb_bias
+vnh inp_h vcm dc 0 ac 1
+xoph vdd 0 inp_h sh vout_h vbn_h t0 t1 t2 t3 t4 t5 rnd rb_opamp
+xload_h vdd 0 vout_h sh vcm on onb off offb load_b_hold
+lfb_h vout_h sh 1e15
+
 * capacitors of the array, each driven on its top plate with the bottom plate grounded
 xcaps c_in 0 c_fb 0 c_3 0 c_q 0 c_ia 0 c_ib 0 0 rb_caps
 vc_in c_in 0 dc 0 ac 1
@@ -85,6 +94,9 @@ wrdata noise_a.txt onoise_spectrum inoise_spectrum
 noise v(vout) vnb dec 20 0.1 100meg
 setplot noise3
 wrdata noise_b.txt onoise_spectrum inoise_spectrum
+noise v(vout_h) vnh dec 20 0.1 100meg
+setplot noise5
+wrdata noise_b_hold.txt onoise_spectrum inoise_spectrum
 .endc
 
 .end

@@ -10,8 +10,6 @@ from scipy.optimize import brentq
 CLOCK_HZ = 32768.0
 # Time left for settling in each phase: half a period less the phase gaps and the sampling guard.
 PHASE_S = 0.5 / CLOCK_HZ - 100e-9
-# The input pair's gate and the wiring on each summing node, about 0.15 pF, in unit cells of about 100 fF.
-SUMMING_NODE_UNITS = 1.5
 CAPACITORS = {"xcin": "cin", "xcfb": "cfb", "xc3": "c3", "xcq": "cq", "xcia": "cint_a", "xcib": "cint_b"}
 HALF_POWER_DB = -10 * math.log10(2)
 
@@ -27,6 +25,8 @@ class OpAmp:
     slew_rise: float = math.inf
     slew_fall: float = math.inf
     offset: float = 0.0
+    # capacitance from its summing node to ground beyond the array: its input pair's gate and the wiring, in units
+    parasitic: float = 0.0
 
 
 # capacitor units
@@ -67,28 +67,28 @@ def capacitor_units(netlist):
 
 # one integrator's charge transfer with finite gain
 
-def output_voltage(charge, feedback, inputs, amp, parasitic=SUMMING_NODE_UNITS):
+def output_voltage(charge, feedback, inputs, amp):
     """Settled output of an integrator whose summing node holds charge, with feedback capacitor units to the output
     and input capacitors given as (units, bottom-plate voltage). Voltages are from vcm, charges in unit-volts.
 
     The summing node sits at s = offset - v/gain, and holds
     feedback (s - v) + sum of units (s - bottom) + parasitic s.
     """
-    total = feedback + sum(units for units, _ in inputs) + parasitic
+    total = feedback + sum(units for units, _ in inputs) + amp.parasitic
     driven = sum(units * bottom for units, bottom in inputs)
     return (total * amp.offset - driven - charge) / (feedback + total / amp.gain)
 
 
-def summing_node(charge, output, feedback, inputs, parasitic=SUMMING_NODE_UNITS):
+def summing_node(charge, output, feedback, inputs, parasitic):
     """Summing-node voltage from the charge it holds and the output that the op-amp has reached."""
     total = feedback + sum(units for units, _ in inputs) + parasitic
     return (charge + feedback * output + sum(units * bottom for units, bottom in inputs)) / total
 
 
-def held_charge(output, cint, amp, parasitic=SUMMING_NODE_UNITS):
+def held_charge(output, cint, amp):
     """Charge of an integrator that holds a settled output with only its integrating capacitor on the summing node."""
     node = amp.offset - output / amp.gain
-    return cint * (node - output) + parasitic * node
+    return cint * (node - output) + amp.parasitic * node
 
 
 # settling in a phase
@@ -117,9 +117,9 @@ def integrate(charge, output, cint, inputs, amp, damping=0):
     node once they leave again."""
     feedback = cint + damping
     final = output_voltage(charge, feedback, inputs, amp)
-    beta = feedback / (feedback + sum(units for units, _ in inputs) + SUMMING_NODE_UNITS)
+    beta = feedback / (feedback + sum(units for units, _ in inputs) + amp.parasitic)
     reached = settle(output, final, amp, beta)
-    node = summing_node(charge, reached, feedback, inputs)
+    node = summing_node(charge, reached, feedback, inputs, amp.parasitic)
     left = charge - sum(units * (node - bottom) for units, bottom in inputs) - damping * (node - reached)
     return reached, left
 
@@ -127,7 +127,7 @@ def integrate(charge, output, cint, inputs, amp, damping=0):
 def hold(charge, output, cint, amp):
     """A holding phase, in which the op-amp finishes settling onto its integrating capacitor alone."""
     final = output_voltage(charge, cint, [], amp)
-    return settle(output, final, amp, cint / (cint + SUMMING_NODE_UNITS))
+    return settle(output, final, amp, cint / (cint + amp.parasitic))
 
 
 def period(state, vin, caps, amp_a, amp_b, cleared=False):
@@ -173,7 +173,7 @@ def step_response(inputs, caps, amp_a, amp_b):
 
 def small_signal(amp):
     """The op-amp without offset or slewing, about which the loop is linear."""
-    return OpAmp(gain=amp.gain, gb_hz=amp.gb_hz)
+    return OpAmp(gain=amp.gain, gb_hz=amp.gb_hz, parasitic=amp.parasitic)
 
 
 def frequency_response(frequencies, caps, amp_a, amp_b):

@@ -26,6 +26,7 @@ PRESET_CODE = 29
 ATTENUATION_HZ = 1000.0
 INCLUDE = re.compile(r"(?m)^\.include[ \t]+\.\./circuits/(\w+)\.spice[ \t]*\n?")
 LOCAL_INCLUDE = re.compile(r"(?m)^\.include[ \t]+([\w.-]+)[ \t]*$")
+BIQUAD = ROOT / "circuits" / "rb_biquad.spice"
 # The filter run starts from its operating point, which is the model's zero state only if ngspice found it.
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op started")
 SETTLE_TIMES = {"topen": 20e-6, "tdown": 30e-6, "tup": 70e-6, "tsmall": 110e-6, "tback": 150e-6, "tstop": 190e-6}
@@ -55,7 +56,7 @@ def compose(text, header, netlist):
         raise BenchError(f"the bench '{title[:60]}' includes {', '.join(unknown)}, which the netlist does not hold")
     circuits = f'.include "{header}"\n.include "{netlist}"\n'
     if "rb_biquad" in included:
-        biquad = (ROOT / "circuits" / "rb_biquad.spice").read_text()
+        biquad = BIQUAD.read_text()
         circuits += "\n".join(line for line in biquad.split("\n") if not line.lower().startswith(".include"))
     parts = INCLUDE.split(body)
     body = parts[0] + circuits + "".join(part for index, part in enumerate(parts[1:], 1) if index % 2 == 0)
@@ -167,6 +168,26 @@ def step_run_figures(waves):
                                settling_time(moments, waves["v(out_i)"], times["tback"], times["tstop"]))}
 
 
+def wire_ff(text, node):
+    """The estimated wire load on a node of rb_biquad, in fF, from its line 'cw_NODE NODE vss Xf'."""
+    found = re.findall(rf"(?im)^cw_{node}\s+{node}\s+vss\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"rb_biquad has no single wire load 'cw_{node} {node} vss ...'")
+    value = re.fullmatch(r"(?i)(\d+(?:\.\d*)?)f", found[0])
+    if not value:
+        raise BenchError(f"rb_biquad's wire load on {node} reads {found[0]!r}, not a number of fF")
+    return float(value.group(1))
+
+
+def summing_node_units(gate_ff, wire, cin_ff, cin_units):
+    """Capacitance of a summing node beyond the array, in unit cells: the op-amp's own input capacitance that
+    opamp_ac reads at its pin, and the node's wire load. The unit cell is the Cin bank's capacitance at the corner
+    over its number of cells."""
+    if gate_ff <= 0 or cin_ff <= 0 or wire < 0:
+        raise BenchError(f"summing node of {gate_ff:g} fF of gate and {wire:g} fF of wire over {cin_ff:g} fF of Cin")
+    return (gate_ff + wire) / (cin_ff / cin_units)
+
+
 def read_table(path, columns):
     waves = step_error.read_waves(path)
     for name in columns:
@@ -219,8 +240,9 @@ def bench(folder, header, netlist, code=PRESET_CODE):
     results = {f"{name}_units": units for name, units in caps.items()}
 
     text = simulate(folder, "opamp_ac", opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code))
-    found = figures(text, ("gain_a_db", "gain_b_db", "ugf_a_hz", "ugf_b_hz", "vos_a_signed_mv", "vos_b_signed_mv"),
-                    "opamp_ac")
+    found = figures(text, ("gain_a_db", "gain_b_db", "ugf_a_hz", "ugf_b_hz", "vos_a_signed_mv", "vos_b_signed_mv",
+                           "cgate_a_ff", "cgate_b_ff", "cin_ff"), "opamp_ac")
+    biquad = BIQUAD.read_text()
 
     simulate(folder, "model_settle", preset(compose(bench_text("model_settle.sp"), header, netlist), ["code"], code))
     step_run = step_run_figures(read_table(folder / "model_settle_wave.txt", ["v(out_s)", "v(out_i)"]))
@@ -228,13 +250,16 @@ def bench(folder, header, netlist, code=PRESET_CODE):
     amps = {}
     for name in ("a", "b"):
         offset_mv = found[f"vos_{name}_signed_mv"]
+        parasitic = summing_node_units(found[f"cgate_{name}_ff"], wire_ff(biquad, f"s{name}"), found["cin_ff"],
+                                       caps["cin"])
         amps[name] = model.OpAmp(gain=10 ** (found[f"gain_{name}_db"] / 20), gb_hz=found[f"ugf_{name}_hz"],
                                  slew_rise=step_run["slew_rise"], slew_fall=step_run["slew_fall"],
-                                 offset=1e-3 * offset_mv)
+                                 offset=1e-3 * offset_mv, parasitic=parasitic)
         results[f"gain_{name}_db"] = found[f"gain_{name}_db"]
         results[f"gb_{name}_khz"] = found[f"ugf_{name}_hz"] / 1e3
         results[f"offset_{name}_mv"] = abs(offset_mv)
         results[f"offset_{name}_signed_mv"] = offset_mv
+        results[f"summing_node_{name}_units"] = parasitic
     results["slew_rise_v_per_us"] = step_run["slew_rise"] / 1e6
     results["slew_fall_v_per_us"] = step_run["slew_fall"] / 1e6
     results["settle_time_us"] = step_run["settle_time"] * 1e6

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Output noise of the filter from 0.5 to 250 Hz, estimated from each op-amp's .noise and the array's kT/C."""
+"""Output noise of the filter from 0.5 to 250 Hz, estimated from each op-amp's .noise and the array's kT/C. The
+output is read at the end of phase 2, where vout holds and the next stage samples it."""
 
 import argparse
 import math
@@ -74,13 +75,25 @@ def loop_gains(caps, frequency):
     return np.abs(c / denominator) ** 2, np.abs((1 + q - inverse) / denominator) ** 2
 
 
+def switched_ratios(caps):
+    """k of each integrator, one plus its switched capacitance over its integrating capacitor."""
+    return 1 + (caps["cin"] + caps["cfb"] + caps["cq"]) / caps["cinta"], 1 + caps["c3"] / caps["cintb"]
+
+
 def charge_gains(caps, frequency):
-    """|k - 1/z|^2 of each integrator: the summing node's error e enters as k e[n] - e[n-1], k = 1 + (its
-    switched capacitors)/Cint, because the integrating capacitor holds its charge through the other phase."""
+    """|k - 1/z|^2 of each integrator: an error e that the summing node keeps through both phases enters as
+    k e[n] - e[n-1], because the integrating capacitor holds its charge through the other phase."""
     inverse = np.exp(-2j * np.pi * np.asarray(frequency) / CLOCK_HZ)
-    k_a = 1 + (caps["cin"] + caps["cfb"] + caps["cq"]) / caps["cinta"]
-    k_b = 1 + caps["c3"] / caps["cintb"]
+    k_a, k_b = switched_ratios(caps)
     return np.abs(k_a - inverse) ** 2, np.abs(k_b - inverse) ** 2
+
+
+def sampled_variance(spectrum):
+    """Variance of the summing node's wideband noise: the output noise above half the clock, referred back to the
+    summing node by the low-frequency gain."""
+    frequency, output, inputs = spectrum
+    feedback = float(np.interp(10.0, frequency, inputs / output))
+    return feedback ** 2 * band(frequency, output ** 2, CLOCK_HZ / 2, frequency[-1])
 
 
 def band(frequency, density_squared, low, high):
@@ -93,27 +106,32 @@ def band(frequency, density_squared, low, high):
     return integral(values, grid)
 
 
-def estimate(caps, temperature_c, spectrum_a, spectrum_b):
-    """In-band output noise terms in volts rms, and the sampled wideband noise of each summing node."""
+def estimate(caps, temperature_c, spectrum_a, spectrum_b, spectrum_b_hold):
+    """In-band output noise terms in volts rms, and the sampled wideband noise of each summing node. spectrum_a and
+    spectrum_b are the op-amps in their integrating phases, spectrum_b_hold is op-amp B holding in phase 2."""
     grid = np.geomspace(*BAND_HZ, 2000)
     gain_a, gain_b = loop_gains(caps, grid)
     charge_a, charge_b = charge_gains(caps, grid)
     white = 1 / (CLOCK_HZ / 2)
     kt = BOLTZMANN * (temperature_c + 273.15)
-    terms, sampled = {}, {}
+    terms = {}
 
-    # baseband op-amp noise, input-referred, sampled as it is
+    # baseband op-amp noise, input-referred, which is the same in both phases
     for name, spectrum, gain, charge in (("a", spectrum_a, gain_a, charge_a), ("b", spectrum_b, gain_b, charge_b)):
         frequency, output, inputs = spectrum
         density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(inputs ** 2)))
         terms[f"opamp_{name}"] = math.sqrt(integral(gain * charge * density, grid))
 
-        # Above half the clock the summing node's noise folds into the band as white noise. Its variance is the
-        # output noise over the closed-loop bandwidth, referred back to the summing node by the low-frequency gain.
-        feedback = float(np.interp(10.0, frequency, inputs / output))
-        variance = feedback ** 2 * band(frequency, output ** 2, CLOCK_HZ / 2, frequency[-1])
-        sampled[name] = math.sqrt(variance)
-        terms[f"sampled_{name}"] = math.sqrt(integral(gain * charge * variance * white, grid))
+    # Wideband noise folds into the band as white noise, one fresh sample in each phase. v1 is read only at the
+    # end of phase 2, so A's error in its holding phase cancels. vout is read at the end of phase 2 too, where
+    # B holds: its error there enters as e2[n] - e2[n-1], and the error of its integrating phase as (k - 1) e1[n].
+    sampled = {name: math.sqrt(sampled_variance(spectrum))
+               for name, spectrum in (("a", spectrum_a), ("b", spectrum_b), ("b_hold", spectrum_b_hold))}
+    k_b = switched_ratios(caps)[1]
+    difference = np.abs(1 - np.exp(-2j * np.pi * grid / CLOCK_HZ)) ** 2
+    terms["sampled_a"] = math.sqrt(integral(gain_a * charge_a * sampled["a"] ** 2 * white, grid))
+    held = (k_b - 1) ** 2 * sampled["b"] ** 2 + difference * sampled["b_hold"] ** 2
+    terms["sampled_b"] = math.sqrt(integral(gain_b * held * white, grid))
 
     # kT/C of every switched capacitor, once in each phase
     charge_noise_a = 2 * kt * (caps["cin"] + caps["cfb"] + caps["cq"]) / caps["cinta"] ** 2
@@ -126,7 +144,8 @@ def estimate(caps, temperature_c, spectrum_a, spectrum_b):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="run folder holding run.log, noise_a.txt and noise_b.txt (default $SIGNOFF_DIR)")
+                        help="run folder holding run.log, noise_a.txt, noise_b.txt and noise_b_hold.txt "
+                             "(default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, default=None, help="temperature in C (default $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -141,15 +160,15 @@ def main(argv=None):
         if not (folder / "run.log").is_file():
             raise EstimateError(f"no log {folder / 'run.log'}")
         caps = read_capacitors((folder / "run.log").read_text(errors="replace"))
-        terms, sampled = estimate(caps, temperature, read_spectrum(folder / "noise_a.txt"),
-                                  read_spectrum(folder / "noise_b.txt"))
+        terms, sampled = estimate(caps, temperature, *(read_spectrum(folder / f"noise_{name}.txt")
+                                                       for name in ("a", "b", "b_hold")))
     except (EstimateError, ValueError) as problem:
         print(f"noise_estimate: {problem}", file=sys.stderr)
         return 2
     print("noise_uv is an estimate: ngspice has no periodic noise analysis, so each term below is folded by hand")
     for name in ("opamp_a", "opamp_b", "sampled_a", "sampled_b", "ktc"):
         print(f"noise_{name}_uv = {terms[name] * 1e6:.3f}")
-    for name in ("a", "b"):
+    for name in ("a", "b", "b_hold"):
         print(f"sampled_rms_{name}_uv = {sampled[name] * 1e6:.2f}")
     print(f"noise_uv = {terms['total'] * 1e6:.3f}")
     return 0

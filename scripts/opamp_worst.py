@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The worse of the two op-amps of the opamp_ac bench, for the gain and phase margin rows."""
+"""The worst loop of the opamp_ac bench, for the gain and phase margin rows: op-amp A in phase 2, and op-amp B in
+phase 1 and in phase 2."""
 
 import argparse
 import os
@@ -10,6 +11,7 @@ import run_log
 
 FIGURES = ("gain", "pm")
 UNITS = {"gain": "db", "pm": "deg"}
+LOOPS = {"a": "op-amp A's", "b": "op-amp B's in phase 1", "b_hold": "op-amp B's in phase 2"}
 
 
 class MeasureError(Exception):
@@ -24,12 +26,12 @@ def read_figure(text, name):
 
 
 def worst(text):
-    """{figure: (value, op-amp)} with the lower gain and the lower phase margin of op-amps A and B."""
+    """{figure: (value, loop)} with the lowest gain and the lowest phase margin of the three loops."""
     result = {}
     for figure in FIGURES:
-        values = {amp: read_figure(text, f"{figure}_{amp}_{UNITS[figure]}") for amp in ("a", "b")}
-        amp = min(values, key=values.get)
-        result[figure] = (values[amp], amp)
+        values = {loop: read_figure(text, f"{figure}_{loop}_{UNITS[figure]}") for loop in LOOPS}
+        loop = min(values, key=values.get)
+        result[figure] = (values[loop], loop)
     return result
 
 
@@ -47,9 +49,9 @@ def main(argv=None):
         print(f"opamp_worst: {problem}", file=sys.stderr)
         return 2
     for figure in FIGURES:
-        value, amp = result[figure]
+        value, loop = result[figure]
         print(f"{figure}_{UNITS[figure]} = {value:.4f}")
-        print(f"{figure}_{UNITS[figure]} is op-amp {amp.upper()}'s")
+        print(f"{figure}_{UNITS[figure]} is {LOOPS[loop]}")
     return 0
 
 

@@ -15,18 +15,20 @@ import model  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 DRAWN = {"cin": 5, "cfb": 5, "c3": 5, "cq": 7, "cint_a": 105, "cint_b": 105}
 IDEAL = model.OpAmp()
+# the summing node's own capacitance, about what opamp_ac reads from the drawn op-amp's pin, in units
+PARASITIC = 1.5
 FS = model.CLOCK_HZ
 
 
 # The loop as the design notes write it, with finite gain carried through the same charge balance:
 # A: v1[n](D_A) = v1[n-1]((1+mu) + mu p) + a vin[n] - f vout[n], D_A = (1+q)(1+mu) + mu (p + a + f)
 # B: vout[n](D_B) = vout[n-1]((1+mu) + mu p) + c v1[n-1], D_B = (1+mu) + mu (p + c)
-def closed_form(caps, gain=math.inf):
+def closed_form(caps, gain=math.inf, parasitic=PARASITIC):
     """(numerator, denominator) of H(z) in powers of 1/z, from input sample n to output sample n."""
     mu = 1 / gain
     a, f, q = (caps[name] / caps["cint_a"] for name in ("cin", "cfb", "cq"))
     c = caps["c3"] / caps["cint_b"]
-    p_a, p_b = model.SUMMING_NODE_UNITS / caps["cint_a"], model.SUMMING_NODE_UNITS / caps["cint_b"]
+    p_a, p_b = parasitic / caps["cint_a"], parasitic / caps["cint_b"]
     d_a = (1 + q) * (1 + mu) + mu * (p_a + a + f)
     d_b = (1 + mu) + mu * (p_b + c)
     alpha_a, alpha_b = ((1 + mu) + mu * p_a) / d_a, ((1 + mu) + mu * p_b) / d_b
@@ -35,8 +37,8 @@ def closed_form(caps, gain=math.inf):
     return np.array([0, gain_3 * gain_in]), denominator
 
 
-def closed_form_figures(caps, gain=math.inf):
-    numerator, denominator = closed_form(caps, gain)
+def closed_form_figures(caps, gain=math.inf, parasitic=PARASITIC):
+    numerator, denominator = closed_form(caps, gain, parasitic)
 
     def relative(frequency):
         z = np.exp(-2j * math.pi * np.array([0.0, frequency]) / FS)
@@ -100,7 +102,7 @@ def test_input_capacitor_sets_the_dc_gain_alone():
 
 @pytest.mark.parametrize("gain", [100.0, 200.0, 10 ** (83.5 / 20)])
 def test_finite_gain_matches_the_closed_form(gain):
-    amp = model.OpAmp(gain=gain)
+    amp = model.OpAmp(gain=gain, parasitic=PARASITIC)
     corner, attenuation = figures(DRAWN, amp)
     expected_corner, expected_attenuation = closed_form_figures(DRAWN, gain)
     assert corner == pytest.approx(expected_corner, abs=1e-4)
@@ -108,7 +110,8 @@ def test_finite_gain_matches_the_closed_form(gain):
 
 
 def test_halving_the_gain_moves_the_figures_by_the_closed_form_amount():
-    low, high = figures(DRAWN, model.OpAmp(gain=100.0)), figures(DRAWN, model.OpAmp(gain=200.0))
+    low = figures(DRAWN, model.OpAmp(gain=100.0, parasitic=PARASITIC))
+    high = figures(DRAWN, model.OpAmp(gain=200.0, parasitic=PARASITIC))
     expected_low, expected_high = closed_form_figures(DRAWN, 100.0), closed_form_figures(DRAWN, 200.0)
     assert low[0] - high[0] == pytest.approx(expected_low[0] - expected_high[0], abs=1e-4)
     assert low[1] - high[1] == pytest.approx(expected_low[1] - expected_high[1], abs=1e-5)
@@ -118,9 +121,25 @@ def test_halving_the_gain_moves_the_figures_by_the_closed_form_amount():
 def test_finite_gain_lowers_the_dc_gain():
     numerator, denominator = closed_form(DRAWN, 100.0)
     expected = sum(numerator) / sum(denominator)
-    got = model.frequency_response([0.0], DRAWN, model.OpAmp(gain=100.0), model.OpAmp(gain=100.0))[0]
+    amp = model.OpAmp(gain=100.0, parasitic=PARASITIC)
+    got = model.frequency_response([0.0], DRAWN, amp, amp)[0]
     assert abs(got) == pytest.approx(expected, rel=1e-9)
     assert abs(got) < 0.99
+
+
+# A pair of 25 times the area puts about 30 units on each summing node.
+@pytest.mark.parametrize("parasitic", [0.0, 1.5, 30.0])
+def test_summing_node_capacitance_moves_the_figures_as_the_closed_form(parasitic):
+    corner, attenuation = figures(DRAWN, model.OpAmp(gain=100.0, parasitic=parasitic))
+    expected_corner, expected_attenuation = closed_form_figures(DRAWN, 100.0, parasitic)
+    assert corner == pytest.approx(expected_corner, abs=1e-4)
+    assert attenuation == pytest.approx(expected_attenuation, abs=1e-5)
+
+
+def test_doubling_the_summing_node_capacitance_is_seen():
+    small = figures(DRAWN, model.OpAmp(gain=100.0, parasitic=15.0))
+    large = figures(DRAWN, model.OpAmp(gain=100.0, parasitic=30.0))
+    assert abs(small[0] - large[0]) > 0.1
 
 
 # offsets
@@ -166,9 +185,8 @@ def test_slewing_hands_over_to_exponential_settling():
 
 # Each op-amp as a single pole, integrated through each phase, with both op-amps moving together. This is the
 # loop as a circuit, not as the model's phase-by-phase updates.
-def simulated_gain(caps, gb_hz, frequency, periods=500, tail=200):
+def simulated_gain(caps, gb_hz, frequency, periods=500, tail=200, parasitic=PARASITIC):
     omega = 2 * math.pi * gb_hz
-    parasitic = model.SUMMING_NODE_UNITS
     half = model.PHASE_S
     time = np.arange(periods) / FS
     inputs = np.ones(periods) if frequency == 0 else np.sin(2 * math.pi * frequency * time)
@@ -212,7 +230,7 @@ def simulated_gain(caps, gb_hz, frequency, periods=500, tail=200):
 
 @pytest.mark.parametrize("gb_hz", [25e3, 50e3])
 def test_slow_op_amps_move_the_figures_as_the_circuit_does(gb_hz):
-    amp = model.OpAmp(gb_hz=gb_hz)
+    amp = model.OpAmp(gb_hz=gb_hz, parasitic=PARASITIC)
     corner, attenuation = figures(DRAWN, amp)
     dc = simulated_gain(DRAWN, gb_hz, 0.0)
     assert 20 * math.log10(simulated_gain(DRAWN, gb_hz, 1000.0) / dc) == pytest.approx(-attenuation, abs=0.002)

@@ -32,6 +32,36 @@ def test_missing_or_garbled_figure_fails(text, message):
         model_bench.figures(text, ("gain_a_db", "ugf_a_hz"), "opamp_ac")
 
 
+# summing-node capacitance
+
+def test_summing_node_takes_the_gate_and_the_wire_in_unit_cells():
+    assert model_bench.summing_node_units(146.0, 5.0, 500.0, 5) == pytest.approx(1.51)
+    assert model_bench.summing_node_units(146.0, 5.0, 1000.0, 5) == pytest.approx(0.755)
+    assert model_bench.summing_node_units(3000.0, 5.0, 500.0, 5) == pytest.approx(30.05)
+
+
+@pytest.mark.parametrize("gate, wire, cin", [(0.0, 5.0, 500.0), (146.0, 5.0, -500.0), (-146.0, 5.0, 500.0)])
+def test_summing_node_without_a_positive_capacitance_fails(gate, wire, cin):
+    with pytest.raises(model_bench.BenchError, match="summing node"):
+        model_bench.summing_node_units(gate, wire, cin, 5)
+
+
+def test_wire_load_is_read_from_rb_biquad():
+    text = (ROOT / "circuits" / "rb_biquad.spice").read_text()
+    assert model_bench.wire_ff(text, "sa") == 5.0
+    assert model_bench.wire_ff("cw_sa sa vss 5f\ncw_sb sb vss 12.5f\n", "sb") == 12.5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cw_sb sb vss 5f\n", "no single wire load 'cw_sa"),
+    ("cw_sa sa vss 5f\ncw_sa sa vss 6f\n", "no single wire load 'cw_sa"),
+    ("cw_sa sa vss 5p\n", "reads '5p'"),
+])
+def test_missing_or_garbled_wire_load_fails(text, message):
+    with pytest.raises(model_bench.BenchError, match=re.escape(message)):
+        model_bench.wire_ff(text, "sa")
+
+
 # slewing and settling
 
 def step_run(fall=0.1e6, rise=0.08e6, tau_down=1e-6, tau_back=1e-6, kick=3.6):
@@ -218,8 +248,9 @@ def test_ngspice_exit_code_fails_the_bench(signoff_run, capsys):
 
 
 @pytest.mark.parametrize("log, message", [
-    ((CASES / "model_opamp_ac_garbled.log").read_text(), "printed ugf_b_hz reads '1.76e+05kHz'"),
+    ((CASES / "model_opamp_ac_garbled.log").read_text(), "printed ugf_b_hz reads '1.80e+05kHz'"),
     ("", "printed no gain_a_db"),
+    ((CASES / "model_opamp_ac.log").read_text().replace("cgate_b_ff", "cgate_bb_ff"), "printed no cgate_b_ff"),
 ])
 def test_garbled_or_missing_loop_gain_result_fails(signoff_run, capsys, log, message):
     (signoff_run / "opamp_ac.log").write_text(log)

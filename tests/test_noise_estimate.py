@@ -62,38 +62,55 @@ def test_ktc_term_matches_a_time_domain_run_of_the_loop():
     count = 2 ** 18
     xa = math.sqrt(2 * kt * (CAPS["cin"] + CAPS["cfb"] + CAPS["cq"])) / CAPS["cinta"] * generator.standard_normal(count)
     xb = math.sqrt(2 * kt * CAPS["c3"]) / CAPS["cintb"] * generator.standard_normal(count)
-    terms, _ = noise_estimate.estimate(CAPS, 27.0, flat(1e-15), flat(1e-15))
+    terms, _ = noise_estimate.estimate(CAPS, 27.0, flat(1e-15), flat(1e-15), flat(1e-15))
     assert terms["ktc"] == pytest.approx(in_band_rms(xa, xb), rel=0.1)
     assert terms["ktc"] == pytest.approx(35.4e-6, rel=0.02)
 
 
-def test_sampled_noise_of_each_summing_node_matches_a_time_domain_run():
-    # White noise on a summing node enters as k e[n] - e[n-1], k = 1 + switched capacitance over Cint
-    generator = np.random.default_rng(11)
-    count = 2 ** 18
-    error = 1e-4 * generator.standard_normal(count + 1)
+def wideband(rms):
+    """A spectrum whose summing-node noise above half the clock has the given rms, flat to 1 MHz."""
     frequency = np.geomspace(0.1, 1e8, 400)
     output = np.where(frequency > noise_estimate.CLOCK_HZ / 2, 1e-7, 1e-12) * (frequency < 1e6) + 1e-15
     inputs = np.where(frequency < 100, 1e-12, output)
-    _, sampled = noise_estimate.estimate(CAPS, 27.0, (frequency, output, inputs), flat(1e-15))
-    scale = 1e-4 / sampled["a"]
-    terms, _ = noise_estimate.estimate(CAPS, 27.0, (frequency, output * scale, inputs * scale), flat(1e-15))
+    scale = rms / math.sqrt(noise_estimate.sampled_variance((frequency, output, inputs)))
+    return frequency, output * scale, inputs * scale
+
+
+def test_sampled_noise_of_a_matches_a_time_domain_run():
+    # White noise on A's summing node enters as k e[n] - e[n-1], k = 1 + switched capacitance over Cint
+    generator = np.random.default_rng(11)
+    count = 2 ** 18
+    error = 1e-4 * generator.standard_normal(count + 1)
+    terms, sampled = noise_estimate.estimate(CAPS, 27.0, wideband(1e-4), flat(1e-15), flat(1e-15))
+    assert sampled["a"] == pytest.approx(1e-4)
     k_a = 1 + 17 / 105
     xa = k_a * error[1:] - error[:-1]
     assert terms["sampled_a"] == pytest.approx(in_band_rms(xa, np.zeros(count)), rel=0.1)
-    terms, _ = noise_estimate.estimate(CAPS, 27.0, flat(1e-15), (frequency, output * scale, inputs * scale))
+    assert terms["sampled_b"] < 1e-9
+
+
+# vout read at the end of phase 2: B's integrating error e1 enters as (k - 1) e1[n], its holding error e2 as
+# e2[n] - e2[n-1], and the two are independent
+@pytest.mark.parametrize("integrating, holding", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_sampled_noise_of_b_read_in_phase_2_matches_a_time_domain_run(integrating, holding):
+    generator = np.random.default_rng(13)
+    count = 2 ** 18
+    first = integrating * generator.standard_normal(count)
+    second = holding * generator.standard_normal(count + 1)
+    terms, sampled = noise_estimate.estimate(CAPS, 27.0, flat(1e-15), wideband(integrating), wideband(holding))
+    assert (sampled["b"], sampled["b_hold"]) == pytest.approx((integrating, holding))
     k_b = 1 + 5 / 105
-    xb = k_b * error[1:] - error[:-1]
+    xb = (k_b - 1) * first + second[1:] - second[:-1]
     assert terms["sampled_b"] == pytest.approx(in_band_rms(np.zeros(count), xb), rel=0.1)
     assert terms["sampled_a"] < 1e-9
 
 
 def test_ktc_term_follows_temperature_and_capacitance():
     quiet = (np.geomspace(0.1, 1e8, 50), np.full(50, 1e-15), np.full(50, 1e-15))
-    cold, _ = noise_estimate.estimate(CAPS, 0.0, quiet, quiet)
-    hot, _ = noise_estimate.estimate(CAPS, 70.0, quiet, quiet)
+    cold, _ = noise_estimate.estimate(CAPS, 0.0, quiet, quiet, quiet)
+    hot, _ = noise_estimate.estimate(CAPS, 70.0, quiet, quiet, quiet)
     assert hot["ktc"] / cold["ktc"] == pytest.approx(math.sqrt(343.15 / 273.15), rel=1e-6)
-    doubled, _ = noise_estimate.estimate({name: 2 * value for name, value in CAPS.items()}, 0.0, quiet, quiet)
+    doubled, _ = noise_estimate.estimate({name: 2 * value for name, value in CAPS.items()}, 0.0, quiet, quiet, quiet)
     assert doubled["ktc"] / cold["ktc"] == pytest.approx(1 / math.sqrt(2), rel=1e-6)
 
 
@@ -102,8 +119,8 @@ def test_slow_opamp_noise_lands_with_the_offset_gain():
     frequency = np.geomspace(0.1, 1e8, 400)
     slow = np.where(frequency < 1, 1e-8, 1e-14)
     quiet = flat(1e-15)
-    terms_a, _ = noise_estimate.estimate(CAPS, 27.0, (frequency, slow, slow), quiet)
-    terms_b, _ = noise_estimate.estimate(CAPS, 27.0, quiet, (frequency, slow, slow))
+    terms_a, _ = noise_estimate.estimate(CAPS, 27.0, (frequency, slow, slow), quiet, quiet)
+    terms_b, _ = noise_estimate.estimate(CAPS, 27.0, quiet, (frequency, slow, slow), quiet)
     level = 1e-8 * math.sqrt(noise_estimate.band(frequency, np.where(frequency < 1, 1.0, 1e-12), 0.5, 250))
     assert terms_a["opamp_a"] == pytest.approx(3.4 * level, rel=0.02)
     assert terms_b["opamp_b"] == pytest.approx(1.4 * level, rel=0.02)
@@ -115,7 +132,8 @@ def test_sampled_term_takes_the_noise_above_half_the_clock():
     output = np.where(frequency > noise_estimate.CLOCK_HZ / 2, 1e-7, 1e-12) * (frequency < 1e6) + 1e-15
     inputs = output.copy()
     inputs[frequency < 100] = 1e-12
-    _, sampled = noise_estimate.estimate(CAPS, 27.0, (frequency, output, inputs), (frequency, output, inputs))
+    spectrum = (frequency, output, inputs)
+    _, sampled = noise_estimate.estimate(CAPS, 27.0, spectrum, spectrum, spectrum)
     assert sampled["a"] == pytest.approx(1e-7 * math.sqrt(1e6 - noise_estimate.CLOCK_HZ / 2), rel=0.05)
 
 
@@ -123,20 +141,24 @@ def test_command_prints_every_term(tmp_path):
     (tmp_path / "run.log").write_text(LOG)
     spectrum(tmp_path / "noise_a.txt", lambda point: 1e-7, lambda point: 1e-7)
     spectrum(tmp_path / "noise_b.txt", lambda point: 1e-7, lambda point: 1e-7)
+    spectrum(tmp_path / "noise_b_hold.txt", lambda point: 1e-7, lambda point: 1e-7)
     assert noise_estimate.main([str(tmp_path), "--temp", "27"]) == 0
 
 
-@pytest.mark.parametrize("broken", ["missing log", "missing spectrum", "garbled spectrum", "garbled capacitor",
-                                    "no temperature", "temperature out of range"])
+@pytest.mark.parametrize("broken", ["missing log", "missing spectrum", "missing holding spectrum", "garbled spectrum",
+                                    "garbled capacitor", "no temperature", "temperature out of range"])
 def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, broken):
     (tmp_path / "run.log").write_text(LOG.replace("cq_ff = 700", "cq_ff = failed") if broken == "garbled capacitor" else LOG)
     spectrum(tmp_path / "noise_a.txt", lambda point: 1e-7, lambda point: 1e-7)
     spectrum(tmp_path / "noise_b.txt", lambda point: 1e-7, lambda point: 1e-7)
+    spectrum(tmp_path / "noise_b_hold.txt", lambda point: 1e-7, lambda point: 1e-7)
     arguments = [str(tmp_path), "--temp", "27"]
     if broken == "missing log":
         (tmp_path / "run.log").unlink()
     if broken == "missing spectrum":
         (tmp_path / "noise_b.txt").unlink()
+    if broken == "missing holding spectrum":
+        (tmp_path / "noise_b_hold.txt").unlink()
     if broken == "garbled spectrum":
         (tmp_path / "noise_a.txt").write_text(" frequency onoise_spectrum inoise_spectrum\n 1 2\n")
     if broken == "no temperature":
