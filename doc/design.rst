@@ -7,7 +7,10 @@ Filter
 The filter is a loop of two parasitic-insensitive switched-capacitor integrators. Phase 1 is the high half of the
 clock and phase 2 the low half. Integrator A (op-amp A, output v1) takes its charge in phase 2 and integrator B
 (op-amp B, output vout) in phase 1, so vout holds still through phase 2, which is where the next stage and our own
-benches sample it.
+benches sample it. rb_biquad exports ph2 and ph2b for the next stage's sampling switch. In the benches the next
+stage is 1 pF behind a switch that closes on ph2, with a dump switch on ph1, so it loads op-amp B while B holds and
+not while it integrates. A next stage that sampled at the end of phase 1, just after B has integrated, would also
+take B's wideband noise of that phase straight to its sample (section Noise).
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +253,9 @@ but neither slewing nor offset. The -3 dB corner is where the response falls to 
      - rb_caps in the netlist that the bench simulates (m of each bank, every bank drawn from one cell), so a
        patched rb_caps moves the model
    * - Cp, each summing node
-     - 1.5 units (0.15 pF), the same estimate of the pair's gate and wiring as in opamp_ac
+     - the op-amp's input capacitance that opamp_ac reads at its pin, with the 5 fF wire load that rb_biquad puts
+       on the summing node, over one unit cell (the Cin bank that opamp_ac measures, over its 5 units); the bench
+       prints it as summing_node_a_units and summing_node_b_units (1.51 at tt)
    * - A and GB of each op-amp
      - opamp_ac at the preset code: loop gain at 0.01 Hz and its unity crossing, into the switched load of each
        integrator
@@ -450,14 +455,18 @@ mirror node x or the first-stage output y, and capacitance between the x side an
 times as much phase margin as capacitance to ground (Design failures, section Layout of the core). x, y and the supplies
 reach the DAC on separate metal3 buses with vdd between x and y.
 
-The bench opamp_ac loads each op-amp with the filter's own parts as they stand in its integrating phase: op-amp A
-in phase 2 and op-amp B in phase 1, with rb_tgate switches driven through rb_drv, the capacitors of an rb_caps
-instance, the latch mux and the latch's input, the estimated wire loads of rb_biquad, and for B the next stage's
-1 pF behind its sampling switch. A copy of each summing node carries the capacitors that reach it and an estimate
-of the pair's gate (0.15 pF). The loop is broken at the inverting input, so the figure is the loop gain at unity
-feedback, and each op-amp has its own bias. The bench prints gain and phase margin of A and B under their own
-names, and the rows take the worse of the two. A is always the worse, by about 0.6 deg, because CQ and C3 hang on
-v1 in phase 2.
+The bench opamp_ac loads each op-amp with the filter's own parts as they stand in its phases: op-amp A integrating
+in phase 2, op-amp B integrating in phase 1, and op-amp B holding in phase 2, when vout drives Cfb into A's summing
+node and the next stage's 1 pF. The loads are built from rb_tgate switches driven through rb_drv, the capacitors of
+an rb_caps instance, the latch mux and the latch's input, and the estimated wire loads of rb_biquad
+(benches/loads.inc). The loop is broken at the inverting input, so the figure is the loop gain at unity feedback,
+and each loop has its own op-amp and bias. A copy of the summing node carries the capacitors that reach it and the
+op-amp's own input capacitance, which the bench reads first: it runs the loops with bare copies, takes the current
+into each op-amp's inverting input at that loop's unity-gain frequency, puts the capacitance that it gives on the
+copy, and runs the loops again. The drawn op-amp reads 146 fF at tt, flat within 1% from 1 kHz to 1 MHz, so a
+change of the input pair moves the copy with it. The bench prints gain and phase margin of each loop under its own
+name (a, b and b_hold), and the rows take the worst. A is the worst, because CQ and C3 hang on v1 in phase 2, and
+B holding comes next, about 0.4 deg above it.
 
 The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 66.7, 68.9 and 65.1 deg on the
 schematic to 62.8, 65.3 and 60.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to

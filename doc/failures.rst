@@ -208,6 +208,22 @@ Two trim runs of 100 without a figure
    crossing and the run was void. The stop level is now 1.3 V, above half of the highest supply and below the
    lowest.
 
+Next stage sampling vout while op-amp B integrated
+   The benches' next stage sampled vout on ph1, at the end of the phase in which B integrates, while the design
+   notes and the noise estimate read vout in phase 2, where it holds. Read at the end of phase 1, each output
+   sample also carries B's wideband noise of that phase and of the phase before it, which the estimate did not
+   count. The next stage now samples on ph2 and is dumped on ph1, so it loads B while B holds, and opamp_ac gained
+   a third loop for B holding in phase 2 with that load. The noise bench runs .noise on B holding too, and the
+   estimate takes B's two phases apart (design notes, section Noise).
+
+Summing-node copies with a fixed gate estimate
+   opamp_ac put 0.15 pF on each copy of a summing node for the input pair's gate, the model took 1.5 units for
+   the same capacitance, and the model's step run added another 0.15 pF beside a real op-amp's own gate. A larger
+   pair would have left the copies at 0.15 pF while the real node carried several pF. opamp_ac now reads each
+   op-amp's input capacitance at its pin and puts it on the copy, the model bench takes each summing node from
+   that reading, and the step run carries only the op-amp's own gate. At tt the drawn op-amp reads 146 fF, close
+   to the old estimate, and the phase margin of A moved by 0.006 deg (``signoff sim`` of opamp_ac at tt).
+
 Logic flow
 ----------
 

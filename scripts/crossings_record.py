@@ -12,6 +12,8 @@ import run_log
 BLOCK_COLUMNS = (
     ("opamp_ac", "gain_db", "Gain dB", 1),
     ("opamp_ac", "pm_deg", "PM deg", 1),
+    ("opamp_reset", "reset_pm_a_deg", "Reset PM A deg", 1),
+    ("opamp_reset", "reset_pm_b_deg", "Reset PM B deg", 1),
     ("dac", "dnl_lsb", "DNL LSB", 3),
     ("dac", "step_mv", "Step mV", 3),
     ("phases", "nonoverlap_ns", "Gap ns", 1),
