@@ -309,13 +309,17 @@ machine.
      - 24.44
      - 24.44
    * - step_error_pct, model against transistors (limit 1)
-     - 0.091
-     - 0.033
-     - 0.205
+     - 0.092
+     - 0.048
+     - 0.206
    * - gain_a_db, gb_a_khz (opamp_ac, code 29)
-     - 83.47, 175.9
-     - 82.23, 168.4
-     - 83.71, 177.8
+     - 83.47, 176.0
+     - 82.23, 168.5
+     - 83.71, 177.9
+   * - summing_node_a_units (opamp_ac, code 29)
+     - 1.51
+     - 1.35
+     - 1.70
    * - offset_a_signed_mv, the same for B
      - 0.132
      - 0.011
@@ -325,9 +329,9 @@ machine.
      - 0.079, 0.094
      - 0.099, 0.120
    * - settle_time_us, to 0.1%
-     - 6.0
+     - 5.9
      - 6.2
-     - 7.2
+     - 7.0
    * - bench run time on one thread (of which the filter)
      - 136 s (128 s)
      - 129 s (122 s)
@@ -468,7 +472,15 @@ change of the input pair moves the copy with it. The bench prints gain and phase
 name (a, b and b_hold), and the rows take the worst. A is the worst, because CQ and C3 hang on v1 in phase 2, and
 B holding comes next, about 0.4 deg above it.
 
-The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 66.7, 68.9 and 65.1 deg on the
+The bench opamp_reset closes each op-amp as it stands in the reset period of its own search: fb closed, cm open,
+the phases stopped with every sampling capacitor held at vcm by its clear switches, the integrating capacitor
+shorted by fb, the latch mux on the op-amp's output and, for B, the next stage behind its open switch. The loop is
+broken and the input capacitance read as in opamp_ac, and the loop gain is taken from the signal that reaches
+the summing-node copy through the fb switch. On the drawn core it reads 71.9, 74.0 and 69.9 deg for A (tt,
+ss_cold, ff_hot), B within 0.03 deg of A, which rows reset_pm_a and reset_pm_b hold to 55 deg. The reset loop is
+lighter than the integrating ones because the other capacitors sit on vcm behind open switches.
+
+The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 66.8, 69.0 and 65.2 deg on the
 schematic to 62.8, 65.3 and 60.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
 83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``).
 
@@ -511,12 +523,11 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, so the output noise is an estimate, made by the noise bench from three
-kinds of term. The deck (benches/noise.sp) runs .noise on each op-amp closed through its own integrating-phase
-capacitors and switches (A in phase 2, B in phase 1, the loads of bench opamp_ac), and measures each capacitor of
-an rb_caps instance at the corner. Its post script (scripts/noise_estimate.py) folds the results through the
-loop's own difference equations, with an error e on a summing node entering its integrator as k e[n] - e[n-1]
-(k is one plus the switched capacitance over Cint, because the integrating capacitor holds its charge through the
-other phase) and a charge entering as itself. The terms are:
+kinds of term. The deck (benches/noise.sp) runs .noise on each op-amp closed through the filter's own capacitors
+and switches as they stand in its phases (A integrating in phase 2, B integrating in phase 1 and B holding in
+phase 2, the loads of bench opamp_ac), and measures each capacitor of an rb_caps instance at the corner. Its post
+script (scripts/noise_estimate.py) folds the results through the loop's own difference equations, for the output
+sample that the next stage takes at the end of phase 2. The terms are:
 
 .. list-table::
    :header-rows: 1
@@ -529,32 +540,48 @@ other phase) and a charge entering as itself. The terms are:
        gains 3.4 and 1.4
      - 55.0, 24.4
    * - sampled A, sampled B
-     - output noise above half the clock, referred to the summing node, sampled once a period and folded into
-       0 to 16.4 kHz as white noise
-     - 70.8, 37.8
+     - output noise above half the clock, referred to the summing node, sampled once in each phase and folded
+       into 0 to 16.4 kHz as white noise
+     - 70.8, 41.9
    * - kT/C
      - 2kT C a period for each switched capacitor (Cin, Cfb and CQ into A, C3 into B)
      - 35.4
    * - sum
      - root sum of squares
-     - 106.4
+     - 107.9
 
-The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 101.8 uV
-at ss_cold and 117.0 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. kT/C alone
+A slow error e on a summing node is the same in both phases and enters its integrator as k e[n] - e[n-1], where k
+is one plus the switched capacitance over Cint, because the integrating capacitor holds its charge through the
+other phase. Wideband noise gives a fresh sample in each phase, and what the next stage sees depends on which
+phase it samples. v1 is read only at the end of phase 2 (by C3 and CQ), so A's error at the end of its holding
+phase cancels and only its integrating error counts, with the same k e[n] - e[n-1]. For B, take e1 at the end of
+its integrating phase 1 and e2 at the end of its holding phase 2. Charge on CintB gives
+
+.. math::
+
+   v_{out}[n] = v_{out}[n-1] + c\,v_1 + (k_B - 1)\,e_1[n] + e_2[n] - e_2[n-1]
+
+at the end of phase 2, so B's integrating error enters with the small weight k_B - 1 = C3/CintB and its holding
+error as a difference. Read at the end of phase 1 instead, the sample would be this one plus e1[n] - e2[n], white
+and at full size, which is why the next stage samples in phase 2 (section Filter). The estimate takes e1 and e2
+from B's .noise in each configuration (213 and 195 uV rms on the summing node at tt), and A's integrating error
+from its own (177 uV rms).
+
+The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 103.3 uV
+at ss_cold and 118.5 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. kT/C alone
 gives 35 uV, as the plan foresaw, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
 at tt, nearly all flicker noise, and the loop passes it to the output like an offset, three and a half times over
-for A. Their wideband noise, about 180 uV rms on each summing node, folds into the band with the same gains. The
-poly resistor Rz makes its thermal noise in .noise (a lone res_high_po of Rz's size at tt reads 38.7 nV/sqrt(Hz), which is 4kTR for its 90.5 kOhm). The sampled
-terms take the op-amp's whole output noise as an error of the summing node, which is pessimistic above the loop's
-bandwidth, and they take the error at the end of the hold phase to be as large as at the end of the integrating
-phase.
+for A. Their wideband noise folds into the band with the same gains. The poly resistor Rz makes its thermal noise
+in .noise (a lone res_high_po of Rz's size at tt reads 38.7 nV/sqrt(Hz), which is 4kTR for its 90.5 kOhm). The
+sampled terms take the op-amp's whole output noise as an error of the summing node, which is pessimistic above
+the loop's bandwidth.
 
-Three attempts at the row were run on the schematic (the design failures, section Output noise): the input pair
-and mirror at four times the area cut the flicker terms by 1.8 times but left 47.8 deg of phase margin at ff_hot;
-four times Cc and a filtered bias line cut the sampled terms to 47.3 and 26.1 uV; both with twice the capacitor
-array read 60.6 uV at tt with every filter row met. kT/C alone is still 25.2 uV there, and the load of the array
-that the row needs would take about 14 uW in the op-amps' second stages, so the row is out of reach within the
-4 uW of the power row. None of the attempts is in the design, which stays as drawn and signed off.
+Four attempts at the row were run on schematic copies (the design failures, section Output noise, and the noise
+trial record). The fourth, the low-noise revision, pulls every lever that this architecture has at once: the
+capacitor array rescaled with the same H(z) to about 92 pF with offset gains of 2.47 and 0.47, the input pair and
+mirror at 25 times the area, Cc of 8 pF and a filtered bias line. It reads 24.3 uV at tt and 27.1 uV at ff_hot,
+and it cannot be calibrated. The section of the design failures explains why the row is out of reach within this
+architecture. None of the attempts is in the design, which stays as drawn and signed off.
 
 Logic flow
 ----------

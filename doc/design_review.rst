@@ -130,3 +130,54 @@ simulation of the first landing.
        sampled terms reach the output with the integrators' offset gains (3.4 and 1.4), so they come to 70.8
        and 37.8 uV at tt rather than 13 uV, and the op-amps' flicker noise adds 55.0 and 24.4 uV.
      - Row output_noise (stretch): the noise bench, 106.4 uV at tt.
+
+The noise analysis was read again, first on its own and then with a low-noise revision of the design, by working
+cases through the project's own benches on schematic copies. The cases below held for the analysis and the
+revision as they then stood. The review of the sleep mode, read in the same round, comes with that mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - The case that the noise row is out of reach took about 14 uW from fixed capacitor ratios, fixed settling
+       time constants and a second-stage current that follows the load. Ratios rescaled with the same H(z)
+       lower the offset gains from 3.4 and 1.4 to 2.47 and 0.47, and a Miller op-amp's gain-bandwidth does not
+       depend on its load.
+     - serious
+     - The 14 uW case is withdrawn. The rescaled array, a pair of 25 times the area, Cc of 8 pF and a filtered
+       bias line were run together as the fourth attempt, and the case now rests on what stops each of them.
+     - Row output_noise (stretch); the noise trial record; design failures, section Output noise.
+   * - With the pair at 25 times the area (about 3 pF of gate on the summing node) and Cc of 1 pF, the unity-gain
+       reset of calibration has a few degrees of phase margin and the integrating loops none at ff_hot.
+     - serious
+     - Not adopted. Nothing had shown the reset's stability at all, so bench opamp_reset now reads it on the
+       drawn core at every corner.
+     - Rows reset_pm_a and reset_pm_b; the noise trial record (1.8 deg for A at ff_hot on the revision).
+   * - A Cc switched from 1 pF in calibration to 8 pF while running leaves its idle plate either loading the
+       first stage or dumping charge onto it when run rises.
+     - serious
+     - Not adopted, and no switched Cc was drawn or simulated.
+     - None.
+   * - At a gain-bandwidth of 24 kHz the integrators settle about two time constants a phase, and the model no
+       longer follows the transistors.
+     - serious
+     - Not adopted.
+     - The noise trial record: model against transistors 1.28% at tt (limit 1%), the step run unsettled.
+   * - The estimate read vout at the end of phase 2 while the benches' next stage sampled it at the end of phase
+       1, where B's wideband noise of both phases reaches the sample directly.
+     - serious
+     - The next stage samples on ph2 and loads B while it holds. The noise bench runs .noise on B holding too,
+       and the estimate takes B's two phases apart.
+     - Row output_noise; opamp_ac's loop b_hold in rows opamp_gain and opamp_pm; tests/test_noise_estimate.py
+       against a period-by-period run of the loop.
+   * - opamp_ac put a fixed 0.15 pF on each summing-node copy and the model a fixed 1.5 units, which a larger
+       pair (3 pF) would break.
+     - minor
+     - opamp_ac reads each op-amp's input capacitance at its pin before it measures the loops, and the model
+       bench takes each summing node from that reading.
+     - opamp_ac and the model bench (summing_node_a_units, summing_node_b_units); tests/test_model.py and
+       tests/test_model_bench.py.

@@ -245,12 +245,12 @@ KLayout settings written to /.klayout in a run with HOME empty
 Output noise (stretch row)
 --------------------------
 
-The three attempts below are schematic runs of the noise bench, ``signoff sim CONFIG noise --corner
+The first three attempts below are schematic runs of the noise bench, ``signoff sim CONFIG noise --corner
 tt,ss_cold,ff_hot --samples 0``, where CONFIG is signoff/redbiquad.toml without the drawn core's [[cell]] entry,
-on a copy of circuits/ with the edits listed; opamp_ac and the filter ran the same way where named. Figures are
-uV rms at tt with the range over the three corners. On the unchanged schematic the same runs read 106.8 uV
-(102.5 to 117.7): opamp_a 54.6, opamp_b 24.2, sampled_a 71.5, sampled_b 38.3, kT/C 35.4. None of the edits is
-in the design.
+on a copy of circuits/ with the edits listed; opamp_ac and the filter ran the same way where named. They were run
+before the next stage moved to phase 2, with the estimate of that revision. Figures are uV rms at tt with the
+range over the three corners. On the unchanged schematic the same runs read 106.8 uV (102.5 to 117.7): opamp_a
+54.6, opamp_b 24.2, sampled_a 71.5, sampled_b 38.3, kT/C 35.4. None of the edits is in the design.
 
 Attempt 1, flicker noise: input pair and mirror at four times the area
    The band's input-referred noise is 15.9 uV, shared almost equally by the flicker noise of M1, M2, M3 and M4.
@@ -274,12 +274,53 @@ Attempt 3, all of the above with the capacitor array at twice the area
    design: it misses the row by 2.4 times, changes the sizes that the architecture fixes for the drawn core (Cc,
    the input pair, the unit cell), and needs the same review as any change of the architecture.
 
-Why the row is out of reach at 4 uW
-   kT/C alone reads 25.2 uV at twice the array, so the row needs more than twice the capacitance with silent
-   op-amps. With the five terms near 11 uV each, the array must grow about ten times (the square of kT/C goes as
-   1/C) and the op-amps' terms fall up to 3.5 times from attempt 3. Attempt 3 already runs the op-amps at a
-   unity-gain frequency of 51 kHz, about four time constants of β·GB in a half period, so the heavier load cannot
-   be met by lowering GB further; the second stage's non-dominant pole gm6/CL must follow the load, and in weak
-   inversion gm6 follows the current. Five times the load of attempt 3 takes about five times I6 (755 nA to 3.8 uA
-   in each op-amp), about 14 uW of supply against the 4 uW of the power row, before the flicker noise is cut
-   further.
+Attempt 4, the low-noise revision: rescaled array, a pair of 25 times the area, Cc of 8 pF, filtered bias
+   The array keeps H(z) with Cin = Cfb = 15, CQ = 7, CintA = 105, C3 = 5 and CintB = 315 units of a 200 fF cell
+   (91.3 pF at tt), which lowers the offset gains to 2.47 and 0.47 and kT/C to 11.0 uV. The input pair and the
+   mirror are 25 times today's area (W=70 L=17.5 and W=50 L=10), rb_bias has 1 MOhm and 10 pF on vbn, and Cc is
+   8 pF while the filter runs. This attempt was run with the estimate that reads vout in phase 2, with B's two
+   phases apart, and the unchanged schematic reads 108.4 uV (104.2 to 119.3) with it. The revision reads 24.3 uV
+   (22.9 to 27.1): opamp_a 12.1, opamp_b 3.9, sampled_a 15.5, sampled_b 8.3, kT/C 11.0. That is the best of the
+   four attempts and still a miss at ff_hot. It also fails where the filter needs it:
+
+   - The pair puts 3.07 pF of gate on each summing node (opamp_ac, read at the pin). At Cc = 1 pF, which the
+     one-period reset and the 16-period open-loop test of the search are sized for, the unity-gain reset of
+     calibration keeps 6.5, 11.9 and 1.8 deg of phase margin (A; B 0.7 deg at ff_hot) and the integrating loops
+     -3.4, 1.6 and -7.4 deg (bench opamp_reset, written for this trial, and opamp_ac).
+   - At Cc = 8 pF the gain-bandwidth is 24.3 kHz, 1.5 and 2.1 closed-loop time constants a phase for A and B. The
+     model bench's step run no longer settles to 0.1% within its window, so the bench gives no figure as signoff
+     runs it. With that check left out, the model and the transistors differ by 1.28% against the 1% of
+     model_agreement, and the transistors' own step error is 1.93% (1.50% on the unchanged schematic, both at
+     preset code 29).
+   - Kept at 8 pF through calibration, the op-amp slews at I5/Cc = 12.5 mV/us, so leaving a rail takes about
+     72 us against the 30.5 us reset period, and the open-loop gain after 16 periods falls to about
+     gm1 16T/Cc = 80, which makes the 15 mV latch offset a 0.19 mV term of the offset budget. These are hand
+     figures: no calibration at 8 pF or 1 pF was simulated.
+
+   With today's op-amp, Cc of 4 pF and the rescaled array the sum reads 50.6 uV (50.7 to 54.1). Every figure of
+   this attempt is from the schematic, and the noise trial record in doc/records/ holds the patches, the commands
+   and all the runs.
+
+Why the row is out of reach within this architecture
+   The architecture is a two-stage Miller op-amp, one size for calibration and for running, trimmed by an
+   open-loop search with a one-period unity-gain reset and 16 open-loop periods a bit, in the LDI biquad at
+   32.768 kHz. Within it the estimate has three kinds of term, and the fourth attempt takes each as far as
+   stability and settling allow. Power is not what stops it: every attempt ran at today's 882 nA an op-amp.
+
+   - kT/C falls with the array's area alone, since a Miller op-amp's gain-bandwidth does not depend on its load.
+     But at ff_hot the fourth attempt's op-amp terms alone come to 24.1 uV (13.5, 4.4, 17.2 and 9.2 uV in root
+     sum of squares), so the row would need kT/C under 6.6 uV, an array of about 330 pF, and then still the
+     op-amp terms as they are.
+   - The flicker terms fall with the pair's area, and 25 times the area already puts 3 pF on each summing node.
+     That op-amp is stable only with a large Cc: 62 deg at 8 pF and -7.4 deg at 1 pF at ff_hot.
+   - The sampled terms fall with the gain-bandwidth, and at 24.3 kHz the integrators already settle only 1.5 to
+     2.1 time constants a phase. The model alone drifts from the Butterworth below that (1.80% at
+     20 kHz and 2.33% at 15 kHz against 1.42% for the ideal loop), and the transistors' step error is already
+     1.93%.
+
+   So the row needs at least the op-amp of the fourth attempt, and this search cannot calibrate that op-amp as it
+   stands: at 1 pF it has no phase margin in its reset, and at 8 pF each reset needs two to three periods instead
+   of one while the open-loop gain after 16 periods leaves the offset budget 0.05 mV of room (hand figures, not
+   simulated). Even calibrated, it misses the row at ff_hot and the model row at tt. Chopping the op-amp removes
+   its flicker noise without area and is the way for a later architecture. The row stays open and printed with
+   its figure.
