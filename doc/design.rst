@@ -508,16 +508,17 @@ Crossings
 ---------
 
 Each block's shortest bench and the filter run outside CI at the crossings of the specification's ranges (``make
-crossings``, about 11 minutes on 8 cores): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at
+crossings``, about 19 minutes on 8 cores): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at
 1.62 V and fast and cold at 1.98 V (each with low and with high passives), slow transistors with low passives and
-fast ones with high passives, and both skewed processes at both ends. The benches are opamp_ac, dac, tgate,
+fast ones with high passives, and both skewed processes at both ends. The benches are opamp_ac, opamp_reset, dac, tgate,
 phases, latch, trim and filter. The first pass, on the schematic, found the phases dead at ss and ff, 1.62 V,
 70 C, and rb_phases was mended (Design failures, section Switches and phases). Row ``phases_hot_low_supply`` now
 holds that case in CI.
 
 The crossings record holds every figure of the last pass, on this revision with the drawn op-amp as its folded
 extraction. Every row is met at every crossing. The lowest phase margin is 59.9 deg with slow transistors and low
-passives, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the step error stays between 1.41% and 1.44%.
+passives, where the unity-gain reset keeps 68.2 deg, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the
+step error stays between 1.41% and 1.44%.
 
 Noise
 -----

@@ -93,8 +93,8 @@ def record_text(folder, corners, command):
              "| Corner name | Conditions |", "|---|---|"]
     lines += [f"| {corner['name']} | {describe(corner)} |" for corner in corners]
     lines += ["", "## Blocks", ""] + table(folder, corners, BLOCK_COLUMNS, problems)
-    lines += ["", "Gain and PM are the worse of op-amps A and B into their switched loads, DNL and Step the trim "
-              "DAC's, Gap the smallest phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, "
+    lines += ["", "Gain and PM are the worst of opamp_ac's three loops into their switched loads, Reset PM the "
+              "phase margin of each op-amp in the unity-gain reset of its search, DNL and Step the trim DAC's, Gap the smallest phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, "
               "Vos and Code the offset of op-amp A before and after its search and the code found (trim bench).",
               "", "## Filter", ""] + table(folder, corners, FILTER_COLUMNS, problems)
     judged = Path(folder) / "spec" / "table.md"

@@ -130,7 +130,7 @@ ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-pn
 and the records.
 
 Two longer runs write records to doc/records/. `make crossings` runs each block's shortest bench and the filter at
-the crossings of the specification's ranges (about 11 minutes on 8 cores), and `make mismatch` runs the trim bench
+the crossings of the specification's ranges (about 19 minutes on 8 cores), and `make mismatch` runs the trim bench
 over 100 mismatch samples at tt (about 5 minutes on 8 cores). The numerics record compares the filter deck with
 its strict reference.
 
