@@ -290,8 +290,8 @@ model_step.txt (period from the step, transistor mV, model mV) and model_respons
 folded extraction, and plots the response to build/model/.
 
 The figures below come from ``signoff sim signoff/redbiquad.toml model --corner C --samples 0`` on this revision,
-with the op-amps as their folded extraction and the other blocks as schematics, two runs side by side on one
-machine.
+with the op-amps as their folded extraction and the other blocks as schematics. The run times are those of the
+same bench in the CI run of commit ddd6e94, where it shared the 8 cores with the other benches.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -333,9 +333,9 @@ machine.
      - 6.2
      - 7.0
    * - bench run time on one thread (of which the filter)
-     - 136 s (128 s)
-     - 129 s (122 s)
-     - 170 s (163 s)
+     - 171 s (164 s)
+     - 166 s (159 s)
+     - 204 s (194 s)
 
 The corner and the attenuation hardly move between corners, because they are set by unit counts. Finite gain takes
 0.04 Hz off the ideal corner, and settling after more than 14 time constants a phase takes nothing measurable.

@@ -19,8 +19,8 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic (852 s
-on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
+Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic
+(commit ddd6e94, 1119 s on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
 The op-amps are simulated from their extracted layout (capacitance only, folded into kit devices with m and mult),
 and every other block from its schematic with junction areas and estimated wire loads. The corners are the
 specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and
@@ -34,14 +34,14 @@ responses.
 | offset_a_mismatch, offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152, 0.141 | | | transistors |
 | calibration_time (periods) | at most 256 | 220.25 | 220.25 | 220.25 | transistors |
 | power (uW) | at most 4, tt only | 3.41 | | | transistors |
-| dc_gain (dB) | -0.25 to 0.25 | -0.008 | -0.008 | -0.004 | transistors |
+| dc_gain (dB) | -0.25 to 0.25 | -0.006 | -0.007 | -0.004 | transistors |
 | function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 | transistors |
-| opamp_gain, worse of A and B (dB) | at least 66 | 83.5 | 82.3 | 83.8 | extracted |
-| opamp_pm, worse of A and B (deg) | at least 55 | 62.8 | 65.3 | 60.9 | extracted |
+| opamp_gain, worst of three loops (dB) | at least 66 | 83.5 | 82.3 | 83.8 | extracted |
+| opamp_pm, worst of three loops (deg) | at least 55 | 62.8 | 65.3 | 60.9 | extracted |
 | corner_freq (Hz) | 240 to 260 | 250.74 | 250.73 | 250.74 | model |
-| model_agreement (% of the step) | at most 1 | 0.091 | 0.033 | 0.205 | model and transistors |
+| model_agreement (% of the step) | at most 1 | 0.092 | 0.048 | 0.206 | model and transistors |
 | attenuation_1k, stretch (dB) | at least 22 | 24.44 | 24.44 | 24.44 | model |
-| output_noise, stretch (uV) | at most 25 | 106.4 | 101.8 | 117.0 | estimate |
+| output_noise, stretch (uV) | at most 25 | 107.9 | 103.3 | 118.5 | estimate |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL |
 | flow_setup_slow, flow_setup_fast (ns) | at least 0 | 97.8, 99.3 | | | routed logic |
 | flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.48, 0.21 | | | routed logic |
@@ -52,20 +52,24 @@ responses.
 | switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 | schematic |
 | trim_residual, op-amp A after its search alone (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
 | trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | | transistors |
+| reset_pm_a, reset_pm_b, unity-gain reset of calibration (deg) | at least 55 | 71.9 | 74.0 | 69.9 | extracted |
 | latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 | schematic |
 | run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 | transistors |
 
-The limits are the specification's, except the last eight rows, which are the project's own. Every row is met
+The limits are the specification's, except the last nine rows, which are the project's own. Every row is met
 except the stretch row output_noise, which gates nothing and which the noise estimate misses by four times: the
 op-amps' flicker noise and their sampled wideband noise reach the output with the integrators' offset gains (3.4
-and 1.4), on top of 35 uV of kT/C (design notes, section Noise). Three attempts on the schematic, recorded in the
-design failures, came down to 60.6 uV at best and show the row out of reach within the 4 uW power row.
-signoff/pending lists it with its figure. The four
-planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
+and 1.4), on top of 35 uV of kT/C (design notes, section Noise). Four attempts on schematic copies are recorded
+in the design failures. The fourth, which rescales the capacitor array, enlarges the input pair 25 times and runs
+at Cc of 8 pF, reads 24.3 uV at tt and 27.1 uV at ff_hot, but its op-amp has no phase margin in the unity-gain
+reset that calibration uses and its model misses the model row, so it is not in the design (noise trial record).
+Those runs show the row out of reach within this architecture. signoff/pending lists it with its figure, and the
+40 Hz sleep mode of a later release, which is not built yet. The four planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
 drawn core) are each caught.
 
-The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Op-amp A is the worse of
-the two in both op-amp rows, by 0.6 deg of phase margin, because its load in phase 2 carries CQ and C3. Before trim
+The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Op-amp A is the worst of
+opamp_ac's three loops (A integrating, B integrating, B holding while the next stage samples), by 0.4 deg of phase
+margin, because its load in phase 2 carries CQ and C3. Before trim
 the offsets are -0.63 mV (A) and -0.76 mV (B) at tt, and the search ends on code 29 for both. The op-amp's
 unity-gain frequency into its switched load is 177 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV at
 ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the codes run from 21 to 35. The logic's own power at
@@ -75,8 +79,8 @@ whole IP to 3.52 uW.
 Two longer runs outside CI back these figures. Over 100 mismatch samples at tt (`make mismatch`) the worst residual
 of op-amp A after its search is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and the codes
 run from 18 to 39, none at either end of the range. At twelve crossings of the ranges (`make crossings`) every row
-is met, with a lowest phase margin of 59.9 deg at ss, 1.62 V, 0 C with low passives and step errors of 1.41% to
-1.44%. Both records are in doc/records/, with the numerics record of the filter deck.
+is met, with a lowest phase margin of 59.9 deg at ss, 1.62 V, 0 C with low passives (68.2 deg in the unity-gain
+reset) and step errors of 1.41% to 1.44%. Both records are in doc/records/, with the numerics record of the filter deck.
 
 ![Step response at tt](doc/step_tt.png)
 
@@ -158,4 +162,4 @@ bench's run folder.
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
 | doc/ | design notes, the design review's cases, design failures, the step plot from `make sim`, the layout plot and the trim code histogram |
-| doc/records/ | the records of the longer runs: numerics, crossings and mismatch |
+| doc/records/ | the records of the longer runs (numerics, crossings and mismatch) and of the noise trial, with its patches |
