@@ -8,7 +8,12 @@ vcm vcm0 0 0.9
 rcm vcm0 vcm 1k
 iref vdd iref 100n
 rref vdd iref 1G
-xbias vdd 0 iref vbn rb_bias
+xbias vdd 0 iref vbn mode rb_bias
+
+* full bias at 0, the sleep mode's half bias at 1
+.param sleep=0
+vmode mode_src 0 {sleep*vdd}
+rmode mode_src mode 1k
 
 * code and rounding lines, set by the loop below
 vt0 b0 0 0

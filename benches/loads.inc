@@ -1,9 +1,13 @@
 * switched loads of the two op-amps, built from the filter's own parts
+* sl and slb are the driven mode lines. The switched units of each Cint follow the mode as in rb_biquad: from
+* the summing node to the op-amp output in sleep mode, to vcm otherwise.
 
 * op-amp A in phase 2
 * sa is A's summing node: CintA and CQ from v1, Cin from vcm, Cfb from vout, which sits still at vcm in this phase.
-.subckt load_a vdd vss v1 sa vcm on onb off offb
-xcaps_a nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 vcm vcm vss rb_caps
+.subckt load_a vdd vss v1 sa vcm on onb off offb sl slb
+xcaps_a nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 vcm vcm nia_b vcm vss rb_caps
+xsw_ia_out vdd vss v1 nia_b sl slb rb_tgate
+xsw_ia_cm vdd vss vcm nia_b slb sl rb_tgate
 xsw_in1 vdd vss vcm nin_b off offb rb_tgate
 xsw_in2 vdd vss vcm nin_b on onb rb_tgate
 xsw_in3 vdd vss vcm nin_t off offb rb_tgate
@@ -44,13 +48,16 @@ cw_nq_b nq_b vss 5f
 cw_nq_t nq_t vss 5f
 cw_n3_b n3_b vss 5f
 cw_n3_t n3_t vss 5f
+cw_nia_b nia_b vss 5f
 .ends load_a
 
 * op-amp B in phase 1
 * sb is B's summing node: CintB from vout and C3 from vcm. v1 sits still at vcm in this phase, and the next stage,
 * which samples on phase 2, hangs on vout through its open switch.
-.subckt load_b vdd vss vout sb vcm on onb off offb
-xcaps_b vcm vcm mfb_t mfb_b m3_t m3_b vcm vcm vcm vcm sb vout vss rb_caps
+.subckt load_b vdd vss vout sb vcm on onb off offb sl slb
+xcaps_b vcm vcm mfb_t mfb_b m3_t m3_b vcm vcm vcm vcm sb vout vcm mib_b vss rb_caps
+xsw_ib_out vdd vss vout mib_b sl slb rb_tgate
+xsw_ib_cm vdd vss vcm mib_b slb sl rb_tgate
 xsw_b_fb1 vdd vss vout mfb_b off offb rb_tgate
 xsw_b_fb2 vdd vss vcm mfb_b on onb rb_tgate
 xsw_b_fb3 vdd vss vcm mfb_t on onb rb_tgate
@@ -77,13 +84,19 @@ cw_mfb_b mfb_b vss 5f
 cw_mfb_t mfb_t vss 5f
 cw_m3_b m3_b vss 5f
 cw_m3_t m3_t vss 5f
+cw_mib_b mib_b vss 5f
 .ends load_b
 
 * op-amp B in phase 2
 * B holds on CintB alone, while vout drives Cfb into A's summing node and the next stage samples it. sa is A's
-* summing node with every capacitor that reaches it in this phase, and A's output v1 sits still at vcm.
-.subckt load_b_hold vdd vss vout sb vcm on onb off offb
-xcaps_h nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa vcm sb vout vss rb_caps
+* summing node with every capacitor that reaches it in this phase, and A's output v1 sits still at vcm, so A's
+* switched units go to vcm in either mode.
+.subckt load_b_hold vdd vss vout sb vcm on onb off offb sl slb
+xcaps_h nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa vcm sb vout nia_b nib_b vss rb_caps
+xsw_ia_out vdd vss vcm nia_b sl slb rb_tgate
+xsw_ia_cm vdd vss vcm nia_b slb sl rb_tgate
+xsw_ib_out vdd vss vout nib_b sl slb rb_tgate
+xsw_ib_cm vdd vss vcm nib_b slb sl rb_tgate
 xsw_in1 vdd vss vcm nin_b off offb rb_tgate
 xsw_in2 vdd vss vcm nin_b on onb rb_tgate
 xsw_in3 vdd vss vcm nin_t off offb rb_tgate
@@ -129,4 +142,6 @@ cw_nq_b nq_b vss 5f
 cw_nq_t nq_t vss 5f
 cw_n3_b n3_b vss 5f
 cw_n3_t n3_t vss 5f
+cw_nia_b nia_b vss 5f
+cw_nib_b nib_b vss 5f
 .ends load_b_hold

@@ -9,6 +9,9 @@
 
 .option bypass=0
 
+* 250 Hz mode at 0, sleep mode at 1: the switched units in each Cint and half the bias
+.param sleep=0
+
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm0 0 0.9
@@ -23,6 +26,9 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 xdrv_on vdd 0 hi on onb rb_drv
 xdrv_off vdd 0 lo off offb rb_drv
+vmode mode_src 0 {sleep*vdd}
+rmode mode_src mode 1k
+xdrv_mode vdd 0 mode sl slb rb_drv
 
 * trim code 100000, rounding unit off
 rt5 hi t5 1k
@@ -43,7 +49,7 @@ vac ac 0 dc 0 ac 1
 vmeas_a vdd vdd_a 0
 iref_a vdd iref_a 100n
 rref_a vdd iref_a 1G
-xbias_a vdd 0 iref_a vbn_a rb_bias
+xbias_a vdd 0 iref_a vbn_a sl rb_bias
 xopa vdd_a 0 vcm pin_a v1 vbn_a t0 t1 t2 t3 t4 t5 rnd rb_opamp
 vpin_a inn_a pin_a 0
 lfb_a v1 inn_a 1e12
@@ -51,7 +57,7 @@ cinj_a inn_a ac 1
 
 * load of A in phase 2
 * sa is a copy of A's summing node. Its gate capacitor takes the value read from op-amp A's pin.
-xload_a vdd 0 v1 sa vcm on onb off offb load_a
+xload_a vdd 0 v1 sa vcm on onb off offb sl slb load_a
 csa_gate sa 0 0
 rsa sa vcm 1e12
 
@@ -59,31 +65,31 @@ rsa sa vcm 1e12
 vmeas_b vdd vdd_b 0
 iref_b vdd iref_b 100n
 rref_b vdd iref_b 1G
-xbias_b vdd 0 iref_b vbn_b rb_bias
+xbias_b vdd 0 iref_b vbn_b sl rb_bias
 xopb vdd_b 0 vcm pin_b vout vbn_b t0 t1 t2 t3 t4 t5 rnd rb_opamp
 vpin_b inn_b pin_b 0
 lfb_b vout inn_b 1e12
 cinj_b inn_b ac 1
 
 * load of B in phase 1
-xload_b vdd 0 vout sb vcm on onb off offb load_b
+xload_b vdd 0 vout sb vcm on onb off offb sl slb load_b
 csb_gate sb 0 0
 rsb sb vcm 1e12
 
 * op-amp B holding in phase 2, while the next stage samples vout
 iref_h vdd iref_h 100n
 rref_h vdd iref_h 1G
-xbias_h vdd 0 iref_h vbn_h rb_bias
+xbias_h vdd 0 iref_h vbn_h sl rb_bias
 xoph vdd 0 vcm pin_h vout_h vbn_h t0 t1 t2 t3 t4 t5 rnd rb_opamp
 vpin_h inn_h pin_h 0
 lfb_h vout_h inn_h 1e12
 cinj_h inn_h ac 1
-xload_h vdd 0 vout_h sh vcm on onb off offb load_b_hold
+xload_h vdd 0 vout_h sh vcm on onb off offb sl slb load_b_hold
 csh_gate sh 0 0
 rsh sh vcm 1e12
 
 * the Cin bank alone, for the size of one unit cell at this corner
-xunit c_unit 0 0 0 0 0 0 0 0 0 0 0 0 rb_caps
+xunit c_unit 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb_caps
 vunit c_unit 0 dc 0 ac 1
 
 .control

@@ -8,12 +8,21 @@
 
 .option bypass=0
 
+* 250 Hz mode at 0, sleep mode at 1: the switched units in each Cint and half the bias
+.param sleep=0
+
 * the filter around its op-amps while run is low
 * The phases are stopped, so every phase switch is open and the clear switches hold both plates of each sampling
 * capacitor at vcm. The latch clock is low and the next stage sits behind its open sampling switch.
 .subckt stopped vdd vss vin v1 sa vout sb vcm on onb off offb fba fbab cma cmab fbb fbbb cmb cmbb
-+ sela selab selb selbb
-xcaps nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 sb vout vss rb_caps
++ sela selab selb selbb sl slb
+xcaps nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 sb vout nia_b nib_b vss rb_caps
+
+* switched units of CintA and CintB, set by the mode
+xsw_ia_out vdd vss v1 nia_b sl slb rb_tgate
+xsw_ia_cm vdd vss vcm nia_b slb sl rb_tgate
+xsw_ib_out vdd vss vout nib_b sl slb rb_tgate
+xsw_ib_cm vdd vss vcm nib_b slb sl rb_tgate
 
 * phase switches
 xsw_in1 vdd vss vin nin_b off offb rb_tgate
@@ -71,6 +80,8 @@ cw_nq_b nq_b vss 5f
 cw_nq_t nq_t vss 5f
 cw_n3_b n3_b vss 5f
 cw_n3_t n3_t vss 5f
+cw_nia_b nia_b vss 5f
+cw_nib_b nib_b vss 5f
 .ends stopped
 
 * supplies and references
@@ -85,6 +96,9 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 xdrv_on vdd 0 hi on onb rb_drv
 xdrv_off vdd 0 lo off offb rb_drv
+vmode mode_src 0 {sleep*vdd}
+rmode mode_src mode 1k
+xdrv_mode vdd 0 mode sl slb rb_drv
 
 * trial code 100000 of the first reset period, rounding unit off
 rt5 hi t5 1k
@@ -106,13 +120,13 @@ vac ac 0 dc 0 ac 1
 vmeas_a vdd vdd_a 0
 iref_a vdd iref_a 100n
 rref_a vdd iref_a 1G
-xbias_a vdd 0 iref_a vbn_a rb_bias
+xbias_a vdd 0 iref_a vbn_a sl rb_bias
 xopa vdd_a 0 vcm pin_a out_a vbn_a t0 t1 t2 t3 t4 t5 rnd rb_opamp
 vpin_a inn_a pin_a 0
 lfb_a sa inn_a 1e12
 cinj_a inn_a ac 1
 xstop_a vdd 0 vcm out_a sa vcm vcm vcm on onb off offb on onb off offb on onb off offb
-+ on onb off offb stopped
++ on onb off offb sl slb stopped
 csa_gate sa 0 0
 
 * op-amp B in its reset period, while B is tested: fb_b on, cm_b off, the mux on vout
@@ -120,13 +134,13 @@ csa_gate sa 0 0
 vmeas_b vdd vdd_b 0
 iref_b vdd iref_b 100n
 rref_b vdd iref_b 1G
-xbias_b vdd 0 iref_b vbn_b rb_bias
+xbias_b vdd 0 iref_b vbn_b sl rb_bias
 xopb vdd_b 0 vcm pin_b out_b vbn_b t0 t1 t2 t3 t4 t5 rnd rb_opamp
 vpin_b inn_b pin_b 0
 lfb_b sb inn_b 1e12
 cinj_b inn_b ac 1
 xstop_b vdd 0 vcm vcm vcm out_b sb vcm on onb off offb on onb off offb on onb off offb
-+ off offb on onb stopped
++ off offb on onb sl slb stopped
 csb_gate sb 0 0
 
 .control

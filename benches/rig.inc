@@ -20,8 +20,14 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {3.75*period} 0 {3.75*period+20n} {vdd})
 rrst rst_src rstn 1k
 
+* fclk and mode, provisional
+* The logic that drives fclk and mode is merged later. Until then fclk is the bench's clk and mode is held low,
+* which is the 250 Hz mode.
+vmode mode_src 0 0
+rmode mode_src mode 1k
+
 * device under test
-xbq vdd 0 vin vout vcm iref_n clk
+xbq vdd 0 vin vout vcm iref_n clk mode
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 ph2b rb_biquad
 

@@ -7,7 +7,7 @@
 .include rb_caps.spice
 .include rb_drv.spice
 
-.subckt rb_biquad vdd vss vin vout vcm iref clk
+.subckt rb_biquad vdd vss vin vout vcm iref fclk mode
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 ph2b
 
@@ -33,10 +33,11 @@ xdcmb vdd vss cm_b cmb cmbb rb_drv
 xdsel vdd vss sel_b selb selbb rb_drv
 xdlat vdd vss latch_clk latclk latclkb rb_drv
 xdrun vdd vss run runi runib rb_drv
+xdmode vdd vss mode modei modeib rb_drv
 
 * bias and clocks
-xbias vdd vss iref vbn rb_bias
-xphases vdd vss clk runi ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db clr clrb rb_phases
+xbias vdd vss iref vbn modei rb_bias
+xphases vdd vss fclk runi ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db clr clrb rb_phases
 
 * integrator A: input, feedback from vout, damping
 xopa vdd vss vcm sa v1 vbn ta0 ta1 ta2 ta3 ta4 ta5 rnda rb_opamp
@@ -73,7 +74,15 @@ xclr_3_b vdd vss vcm n3_b clr clrb rb_tgate
 xclr_3_t vdd vss vcm n3_t clr clrb rb_tgate
 
 * capacitor array
-xcaps nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 sb vout vss rb_caps
+xcaps nin_t nin_b nfb_t nfb_b n3_t n3_b nq_t nq_b sa v1 sb vout nia_b nib_b vss rb_caps
+
+* switched units of CintA and CintB
+* Static while the filter runs: in sleep mode the bottom plates join the op-amp outputs, otherwise they sit on
+* vcm. Only bottom plates are switched, so mode injects no charge into a summing node.
+xsw_ia_out vdd vss v1 nia_b modei modeib rb_tgate
+xsw_ia_cm vdd vss vcm nia_b modeib modei rb_tgate
+xsw_ib_out vdd vss vout nib_b modei modeib rb_tgate
+xsw_ib_cm vdd vss vcm nib_b modeib modei rb_tgate
 
 * calibration switches
 xfba vdd vss v1 sa fba fbab rb_tgate
@@ -105,6 +114,8 @@ cw_ph2d ph2d vss 20f
 cw_ph2db ph2db vss 20f
 cw_clr clr vss 20f
 cw_clrb clrb vss 20f
+cw_modei modei vss 20f
+cw_modeib modeib vss 20f
 cw_nin_b nin_b vss 5f
 cw_nin_t nin_t vss 5f
 cw_nfb_b nfb_b vss 5f
@@ -113,4 +124,6 @@ cw_nq_b nq_b vss 5f
 cw_nq_t nq_t vss 5f
 cw_n3_b n3_b vss 5f
 cw_n3_t n3_t vss 5f
+cw_nia_b nia_b vss 5f
+cw_nib_b nib_b vss 5f
 .ends rb_biquad

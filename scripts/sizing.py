@@ -414,7 +414,7 @@ vmeas vdd vdda 0
 vcm vcm 0 {VCM}
 iref vdd iref {IREF}
 rref vdd iref 1G
-xbias vdd 0 iref vbn rb_bias
+xbias vdd 0 iref vbn 0 rb_bias
 vt5 t5 0 {vdd}
 vt4 t4 0 0
 vt3 t3 0 0
