@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
-"""Step response of the filter bench against the ideal 250 Hz Butterworth, and its DC gain."""
+"""Step response of the filter bench against the ideal 250 Hz Butterworth, or of the sleep bench against the 40 Hz
+one, and its DC gain."""
 
 import argparse
 import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import signal
 
-CLOCK_HZ = 32768.0
-CORNER_HZ = 250.0
 LATENCY = 1
 BEFORE = 16
 AFTER = 200
@@ -23,6 +23,22 @@ GUARD_S = 100e-9
 
 class MeasureError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Mode:
+    wave_file: str
+    clock: str
+    clock_hz: float
+    corner_hz: float
+
+
+# The sleep bench samples on fclk, which is clk/6 in sleep mode and stops while run is low.
+FILTER = Mode("filter_wave.txt", "clk", 32768.0, 250.0)
+SLEEP = Mode("sleep_wave.txt", "fclk", 32768.0 / 6, 40.0)
+MODES = {"filter": FILTER, "sleep": SLEEP}
+# A clock period in the measured span may differ from the mode's by this share.
+PERIOD_TOLERANCE = 0.01
 
 
 def read_waves(path):
@@ -74,16 +90,16 @@ def crossings(time, wave, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_periods(waves, step_time):
+def sample_periods(waves, step_time, mode=FILTER):
     """One input and one output sample a clock period around the step.
 
-    The input is taken at the end of phase 1 (clk falling), where the input capacitor samples it, and the output at
-    the end of phase 2 (clk rising), where vout is held. The step falls at index BEFORE.
+    The input is taken at the end of phase 1 (clock falling), where the input capacitor samples it, and the output at
+    the end of phase 2 (clock rising), where vout is held. The step falls at index BEFORE.
     """
     time = column(waves, "time")
-    clock = column(waves, "clk")
+    clock = column(waves, mode.clock)
     if clock.max() - clock.min() < 0.5:
-        raise MeasureError("clk does not switch in the waveform")
+        raise MeasureError(f"{mode.clock} does not switch in the waveform")
     falls = crossings(time, clock, rising=False)
     rises = crossings(time, clock, rising=True)
     first = int(np.searchsorted(falls, step_time))
@@ -91,6 +107,11 @@ def sample_periods(waves, step_time):
         raise MeasureError(f"the waveform holds {first} clock periods before the step and {len(falls) - first} after; "
                            f"{BEFORE} and {AFTER + LATENCY} are needed")
     falls = falls[first - BEFORE:first + AFTER + LATENCY]
+    periods = np.diff(falls)
+    if np.any(np.abs(periods * mode.clock_hz - 1) > PERIOD_TOLERANCE):
+        odd = periods[np.argmax(np.abs(periods * mode.clock_hz - 1))]
+        raise MeasureError(f"{mode.clock} has a period of {odd * 1e6:.2f} us around the step, where the "
+                           f"{mode.clock_hz:.2f} Hz clock has {1e6 / mode.clock_hz:.2f} us")
     following = np.searchsorted(rises, falls)
     if following[-1] >= len(rises):
         raise MeasureError("the waveform ends before the last output sample")
@@ -99,12 +120,12 @@ def sample_periods(waves, step_time):
     return inputs, outputs
 
 
-def butterworth(inputs):
-    numerator, denominator = signal.butter(2, CORNER_HZ, fs=CLOCK_HZ)
+def butterworth(inputs, mode=FILTER):
+    numerator, denominator = signal.butter(2, mode.corner_hz, fs=mode.clock_hz)
     return signal.lfilter(numerator, denominator, inputs)
 
 
-def referred(inputs, outputs):
+def referred(inputs, outputs, mode=FILTER):
     """(step, ideal, measured): both responses referred to the mean of the BEFORE samples ahead of the step.
 
     Output sample k answers input sample k - LATENCY, so ideal[k] is the Butterworth's answer to input sample k and
@@ -118,14 +139,14 @@ def referred(inputs, outputs):
     step = inputs[BEFORE:BEFORE + AFTER].mean() - input_level
     if abs(step) < 1e-3:
         raise MeasureError(f"the input steps by {step * 1e3:.3g} mV, too little to measure")
-    ideal = butterworth(inputs - input_level)[:BEFORE + AFTER]
+    ideal = butterworth(inputs - input_level, mode)[:BEFORE + AFTER]
     return step, ideal, outputs[LATENCY:] - output_level
 
 
-def step_figures(inputs, outputs):
+def step_figures(inputs, outputs, mode=FILTER):
     """(step_error_pct, dc_gain_db, step_v): the largest difference over the AFTER periods from the step on, as a
     share of the step, and the DC gain over the last GAIN_TAIL of them."""
-    step, ideal, measured = referred(inputs, outputs)
+    step, ideal, measured = referred(inputs, outputs, mode)
     error = measured[BEFORE:] - ideal[BEFORE:]
     # The ideal response is still 0.15% short of its final value here, so the gain is taken against it.
     gain = measured[-GAIN_TAIL:].mean() / ideal[-GAIN_TAIL:].mean()
@@ -134,8 +155,8 @@ def step_figures(inputs, outputs):
     return 100 * np.max(np.abs(error)) / abs(step), 20 * math.log10(gain), step
 
 
-def write_table(path, inputs, outputs):
-    step, ideal, measured = referred(inputs, outputs)
+def write_table(path, inputs, outputs, mode=FILTER):
+    step, ideal, measured = referred(inputs, outputs, mode)
     level = np.asarray(inputs[:BEFORE]).mean()
     with open(path, "w") as stream:
         stream.write("period vin_mv vout_mv ideal_mv\n")
@@ -154,19 +175,22 @@ def step_time_from_log(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="run folder holding filter_wave.txt and run.log (default $SIGNOFF_DIR)")
+                        help="run folder holding the waveform and run.log (default $SIGNOFF_DIR)")
+    parser.add_argument("--mode", choices=MODES, default="filter",
+                        help="filter: filter_wave.txt on clk against 250 Hz; sleep: sleep_wave.txt on fclk at clk/6 "
+                             "against 40 Hz")
     parser.add_argument("--table", help="also write the per-period samples to this file")
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
+    folder, mode = Path(args.folder), MODES[args.mode]
     try:
-        waves = read_waves(folder / "filter_wave.txt")
-        inputs, outputs = sample_periods(waves, step_time_from_log(folder / "run.log"))
-        error, gain, step = step_figures(inputs, outputs)
+        waves = read_waves(folder / mode.wave_file)
+        inputs, outputs = sample_periods(waves, step_time_from_log(folder / "run.log"), mode)
+        error, gain, step = step_figures(inputs, outputs, mode)
     except MeasureError as problem:
         print(f"step_error: {problem}", file=sys.stderr)
         return 2
     if args.table:
-        write_table(args.table, inputs, outputs)
+        write_table(args.table, inputs, outputs, mode)
     print(f"step_error_pct = {error:.4f}")
     print(f"dc_gain_db = {gain:.4f}")
     print(f"step_mv = {step * 1e3:.3f}")
