@@ -1,4 +1,4 @@
-* redbiquad model bench: the filter at preset trim codes, from zero state through a 200 mV step
+* redbiquad model bench: the filter in the 250 Hz mode at preset trim codes, from zero state through a 200 mV step
 .include ../circuits/rb_biquad.spice
 
 * Numerics of the filter deck: bypass off, Gear at the truncation tolerance that 7 gives the trapezoidal rule.
@@ -43,6 +43,7 @@ rrnd_a low_src rnd_a 1k
 rrnd_b low_src rnd_b 1k
 rsel_b low_src sel_b 1k
 rlatch_clk low_src latch_clk 1k
+rmode low_src mode 1k
 
 * trim codes
 vta5 ta5_src 0 {vdd*bit(code_a, 5)}
@@ -71,7 +72,8 @@ rtb1 tb1_src trim_b1 1k
 rtb0 tb0_src trim_b0 1k
 
 * device under test
-xbq vdd 0 vin vout vcm iref_n clk
+* In the 250 Hz mode the phases run on clk itself.
+xbq vdd 0 vin vout vcm iref_n clk mode
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 ph2b rb_biquad
 

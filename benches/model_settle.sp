@@ -1,4 +1,4 @@
-* rb_opamp slewing and settling as an integrator on the filter's capacitors, at a preset trim code
+* rb_opamp slewing and settling as an integrator on the filter's capacitors in the 250 Hz mode, at a preset trim code
 .include ../circuits/rb_bias.spice
 .include ../circuits/rb_opamp.spice
 .include ../circuits/rb_tgate.spice
@@ -45,12 +45,13 @@ xdrv vdd 0 fb_in fb fbb rb_drv
 
 * slewing integrator
 * CintA integrates from the output onto the summing node and CintB takes the step, so the output swings by as
-* much as the input. The other capacitors sit on vcm.
+* much as the input. The other capacitors sit on vcm. Both switched banks hang from sum_s to vcm, as in the 250 Hz
+* mode, because CintB's top plate is on sum_s as well.
 iref_s vdd iref_s 100n
 rref_s vdd iref_s 1G
-xbias_s vdd 0 iref_s vbn_s rb_bias
+xbias_s vdd 0 iref_s vbn_s 0 rb_bias
 xop_s vdd 0 vcm sum_s out_s vbn_s t0 t1 t2 t3 t4 t5 rnd rb_opamp
-xcaps_s vcm vcm vcm vcm vcm vcm vcm vcm sum_s out_s sum_s drive_s 0 rb_caps
+xcaps_s vcm vcm vcm vcm vcm vcm vcm vcm sum_s out_s sum_s drive_s vcm vcm 0 rb_caps
 vdrive_s drive_s_src 0 pwl(0 0.9 {tdown} 0.9 {tdown+20n} 1.3 {tup} 1.3 {tup+20n} 0.9)
 rdrive_s drive_s_src drive_s 1k
 xfb_s vdd 0 out_s sum_s fb fbb rb_tgate
@@ -58,13 +59,13 @@ cw_sum_s sum_s 0 5f
 cw_out_s out_s 0 20f
 
 * integrator A as it stands in phase 2
-* CintA and CQ from the output, Cin taking the step and Cfb from vcm on the summing node, and C3 loading the
-* output
+* CintA and CQ from the output, Cin taking the step and Cfb from vcm on the summing node, CintA's switched bank
+* from the summing node to vcm, and C3 loading the output
 iref_i vdd iref_i 100n
 rref_i vdd iref_i 1G
-xbias_i vdd 0 iref_i vbn_i rb_bias
+xbias_i vdd 0 iref_i vbn_i 0 rb_bias
 xop_i vdd 0 vcm sum_i out_i vbn_i t0 t1 t2 t3 t4 t5 rnd rb_opamp
-xcaps_i sum_i drive_i sum_i vcm vcm out_i sum_i out_i sum_i out_i vcm vcm 0 rb_caps
+xcaps_i sum_i drive_i sum_i vcm vcm out_i sum_i out_i sum_i out_i vcm vcm vcm vcm 0 rb_caps
 vdrive_i drive_i_src 0 pwl(0 0.9 {tsmall} 0.9 {tsmall+20n} 1.3 {tback} 1.3 {tback+20n} 0.9)
 rdrive_i drive_i_src drive_i 1k
 xfb_i vdd 0 out_i sum_i fb fbb rb_tgate

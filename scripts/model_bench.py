@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The model bench: op-amp and filter runs at one corner, the model that they set, and the model against the
-transistors after a 200 mV step."""
+"""The model bench: op-amp and filter runs at one corner, the model that they set, the model against the transistors
+after a 200 mV step, and the sleep mode's corner with the op-amps at sleep bias."""
 
 import argparse
 import math
@@ -30,6 +30,7 @@ BIQUAD = ROOT / "circuits" / "rb_biquad.spice"
 # The filter run starts from its operating point, which is the model's zero state only if ngspice found it.
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op started")
 SETTLE_TIMES = {"topen": 20e-6, "tdown": 30e-6, "tup": 70e-6, "tsmall": 110e-6, "tback": 150e-6, "tstop": 190e-6}
+LOOP_GAIN = ("gain_a_db", "gain_b_db", "ugf_a_hz", "ugf_b_hz", "cgate_a_ff", "cgate_b_ff", "cin_ff")
 
 
 class BenchError(Exception):
@@ -73,6 +74,14 @@ def opamp_ac(text, code):
     for bit in range(6):
         level = "hi" if code >> bit & 1 else "lo"
         text = re.sub(rf"(?m)^rt{bit} (?:hi|lo) t{bit} 1k$", f"rt{bit} {level} t{bit} 1k", text)
+    return text
+
+
+def at_sleep_bias(text):
+    """The loop-gain bench with both op-amps at sleep bias and the sleep mode's loads."""
+    text, count = re.subn(r"(?m)^\.param sleep=0[ \t]*$", ".param sleep=1", text)
+    if count != 1:
+        raise BenchError("the loop-gain bench has no single line '.param sleep=0'")
     return text
 
 
@@ -188,6 +197,14 @@ def summing_node_units(gate_ff, wire, cin_ff, cin_units):
     return (gate_ff + wire) / (cin_ff / cin_units)
 
 
+def loop_gain_opamp(found, name, units, biquad, **others):
+    """One op-amp as a loop-gain run reads it: its DC gain, its unity-gain frequency as GB and its summing node."""
+    parasitic = summing_node_units(found[f"cgate_{name}_ff"], wire_ff(biquad, f"s{name}"), found["cin_ff"],
+                                   units["cin"])
+    return model.OpAmp(gain=10 ** (found[f"gain_{name}_db"] / 20), gb_hz=found[f"ugf_{name}_hz"],
+                       parasitic=parasitic, **others)
+
+
 def read_table(path, columns):
     waves = step_error.read_waves(path)
     for name in columns:
@@ -221,9 +238,9 @@ def write_step(path, transistor, modelled):
             stream.write(f"{index - step_error.BEFORE} {1e3 * got:.4f} {1e3 * wanted:.4f}\n")
 
 
-def write_response(path, caps, amp_a, amp_b):
-    frequencies = np.geomspace(1.0, model.CLOCK_HZ / 2, 121)
-    gains = np.abs(model.frequency_response(np.r_[0.0, frequencies], caps, amp_a, amp_b))
+def write_response(path, caps, amp_a, amp_b, clock_hz):
+    frequencies = np.geomspace(1.0, clock_hz / 2, 121)
+    gains = np.abs(model.frequency_response(np.r_[0.0, frequencies], caps, amp_a, amp_b, clock_hz))
     with open(path, "w") as stream:
         stream.write("frequency_hz gain_db\n")
         for frequency, gain in zip(frequencies, gains[1:]):
@@ -236,39 +253,39 @@ def write_response(path, caps, amp_a, amp_b):
 def bench(folder, header, netlist, code=PRESET_CODE):
     """Runs the block runs and the model and writes the tables. Returns the figures in print order and the model's
     frequency response."""
-    caps = model.capacitor_units(Path(netlist).read_text(errors="replace"))
-    results = {f"{name}_units": units for name, units in caps.items()}
-
-    text = simulate(folder, "opamp_ac", opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code))
-    found = figures(text, ("gain_a_db", "gain_b_db", "ugf_a_hz", "ugf_b_hz", "vos_a_signed_mv", "vos_b_signed_mv",
-                           "cgate_a_ff", "cgate_b_ff", "cin_ff"), "opamp_ac")
+    units = model.capacitor_units(Path(netlist).read_text(errors="replace"))
+    results = {f"{name}_units": count for name, count in units.items()}
+    # Both loop-gain decks are made here, so that a deck without its sleep line fails before any run.
+    loop_gain = opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code)
+    sleep_loop_gain = at_sleep_bias(loop_gain)
     biquad = BIQUAD.read_text()
+    clock_hz = model.fclk_hz(sleep=False)
+
+    # 250 Hz mode
+    text = simulate(folder, "opamp_ac", loop_gain)
+    found = figures(text, LOOP_GAIN + ("vos_a_signed_mv", "vos_b_signed_mv"), "opamp_ac")
 
     simulate(folder, "model_settle", preset(compose(bench_text("model_settle.sp"), header, netlist), ["code"], code))
     step_run = step_run_figures(read_table(folder / "model_settle_wave.txt", ["v(out_s)", "v(out_i)"]))
 
-    amps = {}
-    for name in ("a", "b"):
-        offset_mv = found[f"vos_{name}_signed_mv"]
-        parasitic = summing_node_units(found[f"cgate_{name}_ff"], wire_ff(biquad, f"s{name}"), found["cin_ff"],
-                                       caps["cin"])
-        amps[name] = model.OpAmp(gain=10 ** (found[f"gain_{name}_db"] / 20), gb_hz=found[f"ugf_{name}_hz"],
-                                 slew_rise=step_run["slew_rise"], slew_fall=step_run["slew_fall"],
-                                 offset=1e-3 * offset_mv, parasitic=parasitic)
+    amp_a, amp_b = (loop_gain_opamp(found, name, units, biquad, slew_rise=step_run["slew_rise"],
+                                    slew_fall=step_run["slew_fall"], offset=1e-3 * found[f"vos_{name}_signed_mv"])
+                    for name in ("a", "b"))
+    caps, amp_a, amp_b = model.loop_in_mode(units, amp_a, amp_b, sleep=False)
+    for name, amp in (("a", amp_a), ("b", amp_b)):
         results[f"gain_{name}_db"] = found[f"gain_{name}_db"]
         results[f"gb_{name}_khz"] = found[f"ugf_{name}_hz"] / 1e3
-        results[f"offset_{name}_mv"] = abs(offset_mv)
-        results[f"offset_{name}_signed_mv"] = offset_mv
-        results[f"summing_node_{name}_units"] = parasitic
+        results[f"offset_{name}_mv"] = abs(found[f"vos_{name}_signed_mv"])
+        results[f"offset_{name}_signed_mv"] = found[f"vos_{name}_signed_mv"]
+        results[f"summing_node_{name}_units"] = amp.parasitic
     results["slew_rise_v_per_us"] = step_run["slew_rise"] / 1e6
     results["slew_fall_v_per_us"] = step_run["slew_fall"] / 1e6
     results["settle_time_us"] = step_run["settle_time"] * 1e6
     results["preset_code"] = code
 
-    amp_a, amp_b = amps["a"], amps["b"]
-    results["f3db_hz"] = model.corner_hz(caps, amp_a, amp_b)
-    results["atten_1k_db"] = model.attenuation_db(ATTENUATION_HZ, caps, amp_a, amp_b)
-    response = write_response(folder / "model_response.txt", caps, amp_a, amp_b)
+    results["f3db_hz"] = model.corner_hz(caps, amp_a, amp_b, clock_hz)
+    results["atten_1k_db"] = model.attenuation_db(ATTENUATION_HZ, caps, amp_a, amp_b, clock_hz)
+    response = write_response(folder / "model_response.txt", caps, amp_a, amp_b, clock_hz)
 
     deck = preset(compose(bench_text("model_filter.sp"), header, netlist), ["code_a", "code_b"], code)
     text = simulate(folder, "model_filter", deck)
@@ -278,11 +295,22 @@ def bench(folder, header, netlist, code=PRESET_CODE):
     relative["v(vin)"] = waves["v(vin)"] - waves["v(vcm)"]
     step_time = figures(text, ("t_step",), "model_filter")["t_step"]
     inputs, outputs = step_error.sample_periods(relative, step_time)
-    modelled = model.step_response(inputs, caps, amp_a, amp_b)
+    modelled = model.step_response(inputs, caps, amp_a, amp_b, clock_hz)
     error, step, transistor, referred = agreement(inputs, outputs, modelled)
     write_step(folder / "model_step.txt", transistor, referred)
     results["step_mv"] = 1e3 * step
     results["step_error_pct"] = error
+
+    # sleep mode, corner only
+    text = simulate(folder, "opamp_ac_sleep", sleep_loop_gain)
+    found = figures(text, LOOP_GAIN, "opamp_ac_sleep")
+    amp_a, amp_b = (loop_gain_opamp(found, name, units, biquad) for name in ("a", "b"))
+    caps, amp_a, amp_b = model.loop_in_mode(units, amp_a, amp_b, sleep=True)
+    for name, amp in (("a", amp_a), ("b", amp_b)):
+        results[f"gain_{name}_sleep_db"] = found[f"gain_{name}_db"]
+        results[f"gb_{name}_sleep_khz"] = found[f"ugf_{name}_hz"] / 1e3
+        results[f"summing_node_{name}_sleep_units"] = amp.parasitic
+    results["f3db_sleep_hz"] = model.corner_hz(caps, amp_a, amp_b, model.fclk_hz(sleep=True))
     return results, response
 
 

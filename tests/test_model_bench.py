@@ -13,6 +13,21 @@ import step_error  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TIMES = model_bench.SETTLE_TIMES
+BENCH_TEXT = model_bench.bench_text
+PERIOD = 1 / 32768
+T_STEP = 17.75 * PERIOD + 0.5e-6
+# Made up for these tests, with a gain low enough that the corner shows which run the model took.
+SLEEP_LOG = """vos_a_signed_mv = 0.2
+vos_b_signed_mv = 0.2
+cgate_a_ff = 150
+cgate_b_ff = 160
+cgate_b_hold_ff = 150
+cin_ff = 500
+gain_a_db = 46
+ugf_a_hz = 9e4
+gain_b_db = 40
+ugf_b_hz = 8e4
+"""
 
 
 # results printed by the runs
@@ -184,6 +199,57 @@ def test_filter_deck_carries_rb_biquad_without_its_includes():
     assert model_bench.preset(deck, ["code_a", "code_b"], 40).count(".param code_a=40\n") == 1
 
 
+# The ports of the blocks as the sleep mode changes them.
+BIQUAD_PORTS = ("vdd vss vin vout vcm iref fclk mode trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 "
+                "trim_b3 trim_b2 trim_b1 trim_b0 rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 "
+                "ph2b").split()
+CAPS_PORTS = "cin_t cin_b cfb_t cfb_b c3_t c3_b cq_t cq_b cia_t cia_b cib_t cib_b cia_sleep_b cib_sleep_b vss".split()
+BIAS_PORTS = "vdd vss iref vbn mode".split()
+BIQUAD_TEXT = model_bench.BIQUAD.read_text()
+
+
+def instances(text, cell):
+    """Port to node of each instance of a cell in a deck, by instance name."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for words in (line.split() for line in text.split("\n")):
+        if words and words[0].lower().startswith("x") and words[-1] == cell:
+            found[words[0]] = words[1:-1]
+    return found
+
+
+def test_filter_deck_runs_the_250_hz_mode_on_clk():
+    deck = model_bench.bench_text("model_filter.sp")
+    (nodes,) = instances(deck, "rb_biquad").values()
+    assert len(nodes) == len(BIQUAD_PORTS)
+    pins = dict(zip(BIQUAD_PORTS, nodes))
+    assert pins["fclk"] == "clk"
+    assert re.search(rf"(?m)^r\w+ low_src {pins['mode']} 1k$", deck)
+    assert re.search(r"(?m)^vlow low_src 0 0$", deck)
+
+
+@pytest.mark.skipif(not re.search(r"(?m)^\.subckt rb_biquad .* mode ", BIQUAD_TEXT),
+                    reason="circuits/rb_biquad.spice has no mode pin yet")
+def test_filter_deck_matches_rb_biquad():
+    assert re.search(r"(?m)^\.subckt rb_biquad (.*)$", BIQUAD_TEXT).group(1).split() == BIQUAD_PORTS
+
+
+def test_settle_deck_hangs_the_switched_banks_on_vcm():
+    deck = model_bench.bench_text("model_settle.sp")
+    banks = instances(deck, "rb_caps")
+    assert sorted(banks) == ["xcaps_i", "xcaps_s"]
+    for nodes in banks.values():
+        pins = dict(zip(CAPS_PORTS, nodes))
+        assert len(nodes) == len(CAPS_PORTS)
+        assert pins["cia_sleep_b"] == pins["cib_sleep_b"] == "vcm"
+    assert dict(zip(CAPS_PORTS, banks["xcaps_i"]))["cia_t"] == "sum_i"
+    biases = instances(deck, "rb_bias")
+    assert sorted(biases) == ["xbias_i", "xbias_s"]
+    for nodes in biases.values():
+        assert len(nodes) == len(BIAS_PORTS)
+        assert dict(zip(BIAS_PORTS, nodes))["mode"] == "0"
+
+
 @pytest.mark.parametrize("text, message", [
     ("* title\n.include ../circuits/rb_other.spice\n", "includes rb_other"),
     ("* title\nv1 a 0 1\n", "includes no circuits"),
@@ -202,6 +268,14 @@ def test_deck_without_its_code_line_fails():
 
 # the bench as signoff runs it
 
+def loop_gain_text(name):
+    """The benches as they are, with the line '.param sleep=0' that the circuits' change adds to opamp_ac.sp."""
+    text = BENCH_TEXT(name)
+    if name == "opamp_ac.sp" and not re.search(r"(?m)^\.param sleep=", text):
+        text = text.replace("\n", "\n.param sleep=0\n", 1)
+    return text
+
+
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
     """A run folder with the corner's files, and an ngspice on PATH that prints what the test puts in place."""
@@ -209,15 +283,21 @@ def signoff_run(tmp_path, monkeypatch):
     folder.mkdir()
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text((ROOT / "circuits" / "rb_caps.spice").read_text())
+    netlist.write_text((CASES / "model_caps.spice").read_text())
     for name, path in (("DIR", folder), ("HEADER", header), ("NETLIST", netlist)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+    monkeypatch.setattr(model_bench, "bench_text", loop_gain_text)
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text('#!/bin/sh\ncase "$2" in\n'
                                   f'  opamp_ac.sp) cat "{tmp_path}/opamp_ac.log" ;;\n'
                                   f'  model_settle.sp) [ ! -f "{tmp_path}/settle.txt" ] || '
                                   f'cp "{tmp_path}/settle.txt" model_settle_wave.txt ;;\n'
+                                  f'  model_filter.sp) [ ! -f "{tmp_path}/filter.txt" ] || '
+                                  f'{{ cp "{tmp_path}/filter.txt" model_filter_wave.txt; '
+                                  f'echo "t_step = {T_STEP!r}"; }} ;;\n'
+                                  f'  opamp_ac_sleep.sp) [ ! -f "{tmp_path}/opamp_ac_sleep.log" ] || '
+                                  f'cat "{tmp_path}/opamp_ac_sleep.log" ;;\n'
                                   'esac\n'
                                   f'exit $(cat "{tmp_path}/status")\n')
     (fake / "ngspice").chmod(0o755)
@@ -229,6 +309,38 @@ def signoff_run(tmp_path, monkeypatch):
 def run_bench(capsys):
     status = model_bench.main([])
     return status, capsys.readouterr()
+
+
+def write_table(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def filter_run(tmp_path):
+    """What the filter run writes: clk from one period on with 20 ns edges, vin stepping 200 mV at T_STEP, and vout
+    following a period later."""
+    edges = np.arange(1, 222)[:, None] * PERIOD + np.array([0, 20e-9, PERIOD / 2, PERIOD / 2 + 20e-9])
+    time = np.unique(np.r_[0.0, edges.ravel(), T_STEP - 0.5e-6, T_STEP + 0.5e-6])
+    clock = np.interp(time % PERIOD, [0, 20e-9, PERIOD / 2, PERIOD / 2 + 20e-9, PERIOD], [0, 1.8, 1.8, 0, 0])
+    clock[time < PERIOD] = 0.0
+    vin = 0.9 + 0.2 * np.clip((time - T_STEP + 0.5e-6) / 1e-6, 0, 1)
+    vout = 0.9 + 0.2 * (1 - np.exp(-np.clip(time - T_STEP - PERIOD, 0, None) / (30 * PERIOD)))
+    write_table(tmp_path / "filter.txt", {"time": time, "v(clk)": clock, "v(vin)": vin,
+                                          "v(vcm)": np.full_like(time, 0.9), "v(vout)": vout})
+
+
+def through_the_filter(tmp_path, sleep_log=SLEEP_LOG):
+    (tmp_path / "opamp_ac.log").write_text((CASES / "model_opamp_ac.log").read_text())
+    write_table(tmp_path / "settle.txt", step_run())
+    filter_run(tmp_path)
+    if sleep_log is not None:
+        (tmp_path / "opamp_ac_sleep.log").write_text(sleep_log)
+
+
+def printed_figures(printed):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", printed.out)}
 
 
 def test_failed_simulation_fails_the_bench(signoff_run, capsys):
@@ -305,3 +417,73 @@ def test_missing_netlist_fails(signoff_run, monkeypatch, capsys):
 def test_make_model_rejects_bad_conditions(arguments, message, capsys):
     assert model_bench.main(arguments) == 2
     assert message in capsys.readouterr().err
+
+
+# sleep mode
+
+def test_sleep_run_is_made_and_read(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys)
+    assert status == 0, printed.err
+    found = printed_figures(printed)
+
+    # the sleep deck is the loop-gain deck with its sleep line set, at the same code
+    folder = signoff_run / "run"
+    deck, sleep_deck = (folder / "opamp_ac.sp").read_text(), (folder / "opamp_ac_sleep.sp").read_text()
+    assert sleep_deck == deck.replace("\n.param sleep=0\n", "\n.param sleep=1\n")
+    assert sleep_deck != deck
+
+    # the 250 Hz mode has the switched banks on its summing nodes and the sleep mode in feedback
+    unit = 499.849 / 5
+    assert found["cint_a_sleep_units"] == found["cint_b_sleep_units"] == 5
+    assert found["summing_node_a_units"] == pytest.approx((145.629 + 5) / unit + 5, abs=1e-4)
+    assert found["summing_node_a_sleep_units"] == pytest.approx((150 + 5) / 100, abs=1e-5)
+    assert found["summing_node_b_sleep_units"] == pytest.approx((160 + 5) / 100, abs=1e-5)
+    assert (found["gain_a_sleep_db"], found["gb_a_sleep_khz"]) == (46, 90)
+    assert (found["gain_b_sleep_db"], found["gb_b_sleep_khz"]) == (40, 80)
+
+    sleep_caps = {"cin": 5, "cfb": 5, "c3": 5, "cq": 7, "cint_a": 110, "cint_b": 110}
+    amp_a = model_bench.model.OpAmp(gain=10 ** (46 / 20), gb_hz=9e4, parasitic=1.55)
+    amp_b = model_bench.model.OpAmp(gain=10 ** (40 / 20), gb_hz=8e4, parasitic=1.65)
+    expected = model_bench.model.corner_hz(sleep_caps, amp_a, amp_b, 32768 / 6)
+    assert found["f3db_sleep_hz"] == pytest.approx(expected, abs=1e-4)
+    ideal = model_bench.model.OpAmp()
+    assert abs(expected - model_bench.model.corner_hz(sleep_caps, ideal, ideal, 32768 / 6)) > 0.01
+    assert found["f3db_hz"] == pytest.approx(250.78, abs=0.05)
+
+
+def test_sleep_deck_changes_the_sleep_line_alone():
+    text = "* title\n.param sleep=0\nvdd vdd 0 1.8\n"
+    assert model_bench.at_sleep_bias(text) == "* title\n.param sleep=1\nvdd vdd 0 1.8\n"
+
+
+@pytest.mark.parametrize("text", ["* title\nvdd vdd 0 1.8\n", "* title\n.param sleep=1\n",
+                                  "* title\n.param sleep=0\n.param sleep=0\n"])
+def test_loop_gain_bench_without_a_single_sleep_line_fails(text):
+    with pytest.raises(model_bench.BenchError, match=re.escape("no single line '.param sleep=0'")):
+        model_bench.at_sleep_bias(text)
+
+
+def test_bench_without_its_sleep_line_fails_before_any_run(signoff_run, monkeypatch, capsys):
+    through_the_filter(signoff_run)
+    monkeypatch.setattr(model_bench, "bench_text", lambda name: BENCH_TEXT(name).replace(".param sleep=0\n", ""))
+    status, printed = run_bench(capsys)
+    assert status == 2
+    assert "no single line '.param sleep=0'" in printed.err
+    assert not list((signoff_run / "run").glob("*.sp"))
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "opamp_ac_sleep run printed no gain_a_db"),
+    (SLEEP_LOG.replace("gain_b_db", "gain_bb_db"), "opamp_ac_sleep run printed no gain_b_db"),
+    (SLEEP_LOG.replace("ugf_a_hz = 9e4", "ugf_a_hz = 90kHz"), "ugf_a_hz reads '90kHz'"),
+    (SLEEP_LOG.replace("cgate_a_ff = 150", "cgate_a_ff = nan"), "cgate_a_ff reads 'nan'"),
+    (SLEEP_LOG.replace("cgate_b_ff = 160", "cgate_b_ff = -160"), "summing node of -160 fF"),
+    (SLEEP_LOG + "Error: no such vector ugf_b\n", "ngspice failed on opamp_ac_sleep.sp"),
+])
+def test_missing_or_garbled_sleep_figure_fails(signoff_run, capsys, log, message):
+    through_the_filter(signoff_run, log)
+    status, printed = run_bench(capsys)
+    assert status == 2
+    assert message in printed.err
+    assert " = " not in printed.out
