@@ -71,7 +71,6 @@ def test_drawn_capacitors_are_read_from_rb_caps():
     assert model.capacitor_units((CASES / "model_caps.spice").read_text()) == UNITS
 
 
-@pytest.mark.skipif("xcia_sleep" not in RB_CAPS.read_text(), reason="circuits/rb_caps.spice has no sleep banks yet")
 def test_drawn_capacitors_are_read_from_the_circuit():
     assert model.capacitor_units(RB_CAPS.read_text()) == UNITS
 

@@ -228,10 +228,9 @@ def test_filter_deck_runs_the_250_hz_mode_on_clk():
     assert re.search(r"(?m)^vlow low_src 0 0$", deck)
 
 
-@pytest.mark.skipif(not re.search(r"(?m)^\.subckt rb_biquad .* mode ", BIQUAD_TEXT),
-                    reason="circuits/rb_biquad.spice has no mode pin yet")
 def test_filter_deck_matches_rb_biquad():
-    assert re.search(r"(?m)^\.subckt rb_biquad (.*)$", BIQUAD_TEXT).group(1).split() == BIQUAD_PORTS
+    joined = re.sub(r"\n\+", " ", BIQUAD_TEXT)
+    assert re.search(r"(?m)^\.subckt rb_biquad (.*)$", joined).group(1).split() == BIQUAD_PORTS
 
 
 def test_settle_deck_hangs_the_switched_banks_on_vcm():
@@ -268,14 +267,6 @@ def test_deck_without_its_code_line_fails():
 
 # the bench as signoff runs it
 
-def loop_gain_text(name):
-    """The benches as they are, with the line '.param sleep=0' that the circuits' change adds to opamp_ac.sp."""
-    text = BENCH_TEXT(name)
-    if name == "opamp_ac.sp" and not re.search(r"(?m)^\.param sleep=", text):
-        text = text.replace("\n", "\n.param sleep=0\n", 1)
-    return text
-
-
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
     """A run folder with the corner's files, and an ngspice on PATH that prints what the test puts in place."""
@@ -286,7 +277,6 @@ def signoff_run(tmp_path, monkeypatch):
     netlist.write_text((CASES / "model_caps.spice").read_text())
     for name, path in (("DIR", folder), ("HEADER", header), ("NETLIST", netlist)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
-    monkeypatch.setattr(model_bench, "bench_text", loop_gain_text)
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text('#!/bin/sh\ncase "$2" in\n'
