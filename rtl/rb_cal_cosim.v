@@ -1,12 +1,13 @@
 // rb_cal behind one input and one output vector for d_cosim
 module rb_cal_cosim (
-    input  [2:0]  in,
-    output [21:0] out
+    input  [3:0]  in,
+    output [23:0] out
 );
 
     rb_cal cal (
-        .clk       (in[2]),
-        .rst_n     (in[1]),
+        .clk       (in[3]),
+        .rst_n     (in[2]),
+        .sleep     (in[1]),
         .cmp       (in[0]),
         .trim_a    (out[5:0]),
         .trim_b    (out[11:6]),
@@ -19,7 +20,9 @@ module rb_cal_cosim (
         .sel_b     (out[18]),
         .latch_clk (out[19]),
         .run       (out[20]),
-        .done      (out[21])
+        .done      (out[21]),
+        .mode      (out[22]),
+        .fclk      (out[23])
     );
 
 endmodule

@@ -71,7 +71,7 @@ def main(argv=None):
         folder = Path(args.dir).resolve()
         if not folder.is_dir():
             raise BenchError(f"run folder {folder} does not exist")
-        rtl = Path(args.rtl)
+        rtl = Path(args.rtl).resolve()
         if not rtl.is_file():
             raise BenchError(f"no RTL file {rtl}")
         for tool in ("iverilog", "vvp"):

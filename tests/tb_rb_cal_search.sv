@@ -1,34 +1,57 @@
-// Self-checking bench of rb_cal against behavioural op-amps, trim DACs and latch
+// Self-checking bench of rb_cal against behavioural op-amps, trim DACs and latch, with sleep edges at every stage
 module tb_rb_cal_search;
 
     timeunit 1ns;
     timeprecision 1ps;
 
     localparam time PERIOD = 30518ns;
+    localparam real PERIOD_US = 30.518;
     localparam int CASES = 200;
+    localparam int SPECIAL_CASES = 8;
     localparam int SYNC_PERIODS = 2;
-    localparam int BIT_PERIODS = 18;
-    localparam int OPAMP_PERIODS = 6 * BIT_PERIODS + 1;
-    localparam int DONE_PERIOD = SYNC_PERIODS + 2 * OPAMP_PERIODS;
     localparam int AFTER_DONE = 8;
+    localparam int PERIOD_LIMIT = 1000;
     localparam int DETAIL_LINES = 12;
+    localparam int DIVIDE = 6;
+    localparam int MAX_EVENTS = 4;
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     // Analog ranges
+    // The gain after 16 open-loop periods spans the half-bias figure of sleep mode (about 70% of the 300 at full
+    // bias) up to the full-bias 700. A unity-gain reset leaves a rail in 10 to 15 us at full bias and in 36 to
+    // 48 us at half bias, so one reset period is enough in the 250 Hz mode and two are needed in sleep mode.
     localparam real UNIT_SIGMA = 0.035;
     localparam real STEP_LOW_MV = 0.26;
     localparam real STEP_HIGH_MV = 0.36;
     localparam real OFFSET_SPAN_MV = 12.5;
     localparam real LATCH_OFFSET_MV = 15.0;
-    localparam real GAIN_LOW = 300.0;
+    localparam real GAIN_LOW = 210.0;
     localparam real GAIN_HIGH = 700.0;
     localparam real RAIL_MV = 900.0;
+    localparam real RECOVERY_FULL_LOW_US = 10.0;
+    localparam real RECOVERY_FULL_HIGH_US = 15.0;
+    localparam real RECOVERY_HALF_LOW_US = 36.0;
+    localparam real RECOVERY_HALF_HIGH_US = 48.0;
+
+    // Where the sleep edges of a case fall
+    typedef enum int {
+        NO_EDGE,
+        SLEEP_THROUGHOUT,
+        DURING_RESET,
+        DURING_SEARCH_A,
+        DURING_SEARCH_B,
+        IN_HOLD,
+        WHILE_RUNNING,
+        WITHIN_SYNCHRONISER,
+        SCENARIOS
+    } scenario_t;
 
     logic       clk;
     logic       rst_n;
+    logic       sleep;
     logic       cmp;
     logic [5:0] trim_a, trim_b;
-    logic       rnd_a, rnd_b, fb_a, cm_a, fb_b, cm_b, sel_b, latch_clk, run, done;
+    logic       rnd_a, rnd_b, fb_a, cm_a, fb_b, cm_b, sel_b, latch_clk, run, done, mode, fclk;
 
     rb_cal dut (.*);
 
@@ -61,6 +84,7 @@ module tb_rb_cal_search;
     real offset_mv[2];
     real unit_mv[2];
     real gain[2];
+    real slew_mv[2][2];
     real latch_offset_mv;
     real out_mv[2];
     real dac_mv[2][64];
@@ -99,11 +123,19 @@ module tb_rb_cal_search;
         return value;
     endfunction
 
-    // One period of an op-amp with its switches as the logic set them
+    // One period of an op-amp with its switches as the logic set them. In unity gain the output slews towards
+    // the input offset at the rate of the bias that mode sets.
     function automatic real step_opamp(input int op, input real out, input logic fb, input logic cm,
-                                       input logic [5:0] code, input logic rounding);
-        if (fb)
-            return input_mv(op, code, rounding);
+                                       input logic [5:0] code, input logic rounding, input logic sleep_mode);
+        real target;
+        if (fb) begin
+            target = input_mv(op, code, rounding);
+            if (out > target + slew_mv[op][sleep_mode])
+                return out - slew_mv[op][sleep_mode];
+            if (out < target - slew_mv[op][sleep_mode])
+                return out + slew_mv[op][sleep_mode];
+            return target;
+        end
         if (cm)
             return clip(out + gain[op] / 16.0 * input_mv(op, code, rounding));
         return out;
@@ -112,9 +144,9 @@ module tb_rb_cal_search;
     // Latch answer for a trial code when the sequence is right: a reset period, then 16 open-loop periods.
     function automatic logic answer(input int op, input logic [5:0] code);
         real out;
-        out = step_opamp(op, 0.0, 1'b1, 1'b0, code, 1'b0);
+        out = input_mv(op, code, 1'b0);
         for (int p = 0; p < 16; p++)
-            out = step_opamp(op, out, 1'b0, 1'b1, code, 1'b1);
+            out = step_opamp(op, out, 1'b0, 1'b1, code, 1'b1, 1'b0);
         return out > latch_offset_mv;
     endfunction
 
@@ -142,6 +174,57 @@ module tb_rb_cal_search;
         return best;
     endfunction
 
+    // Sequence model
+    // The bench keeps its own account of the synchroniser and of each calibration. At each rising edge the logic
+    // acts on sleep as it stood two edges earlier, and a level that differs from the mode starts a new calibration
+    // in the new mode. cal_start is the first period of the calibration under way, and -1 while the synchroniser
+    // still holds the logic in reset.
+    logic sampled[PERIOD_LIMIT + AFTER_DONE + 1];
+    int   cal_start;
+    logic cal_mode;
+    int   fall_period;
+    int   fall_rise;
+    logic fall_mode;
+    int   restarts;
+
+    function automatic int bit_periods(input logic sleep_mode);
+        return sleep_mode ? 19 : 18;
+    endfunction
+
+    function automatic int first_open(input logic sleep_mode);
+        return sleep_mode ? 2 : 1;
+    endfunction
+
+    function automatic int opamp_periods(input logic sleep_mode);
+        return 6 * bit_periods(sleep_mode) + 1;
+    endfunction
+
+    function automatic int run_rise();
+        return cal_start + 2 * opamp_periods(cal_mode);
+    endfunction
+
+    function automatic logic running(input int period);
+        return cal_start >= 0 && period >= run_rise();
+    endfunction
+
+    task automatic model_edge(input int period);
+        logic level;
+        if (period < SYNC_PERIODS)
+            return;
+        level = sampled[period - 2];
+        if (cal_start >= 0 && level === cal_mode)
+            return;
+        if (running(period - 1)) begin
+            fall_period = period;
+            fall_rise = run_rise();
+            fall_mode = cal_mode;
+        end
+        if (cal_start >= 0)
+            restarts++;
+        cal_start = period;
+        cal_mode = level;
+    endtask
+
     // Expected outputs
     typedef struct packed {
         logic [5:0] trim_a;
@@ -156,7 +239,26 @@ module tb_rb_cal_search;
         logic       latch_clk;
         logic       run;
         logic       done;
+        logic       mode;
+        logic       fclk;
     } outputs_t;
+
+    // fclk is clk while run is high in the 250 Hz mode, and clk/6 from the edge that raises run in sleep mode.
+    // The gate closes on the falling edge one period after run falls: in the 250 Hz mode that passes two more
+    // clock pulses, and in sleep mode a high fclk holds through the period in which run falls.
+    function automatic logic expected_fclk(input int period, input logic high_half);
+        if (running(period)) begin
+            if (!cal_mode)
+                return high_half;
+            return (period - run_rise()) % DIVIDE < DIVIDE / 2;
+        end
+        if (fall_period >= 0 && period - fall_period <= 1) begin
+            if (!fall_mode)
+                return high_half;
+            return period == fall_period && (fall_period - 1 - fall_rise) % DIVIDE < DIVIDE / 2;
+        end
+        return 1'b0;
+    endfunction
 
     function automatic outputs_t expected(input int period);
         outputs_t want;
@@ -168,10 +270,12 @@ module tb_rb_cal_search;
         want.trim_b = MID_CODE;
         want.fb_a = 1'b1;
         want.fb_b = 1'b1;
-        if (period < SYNC_PERIODS)
+        want.fclk = expected_fclk(period, 1'b1);
+        if (cal_start < 0)
             return want;
+        want.mode = cal_mode;
 
-        if (period >= DONE_PERIOD) begin
+        if (running(period)) begin
             want.trim_a = final_code[0];
             want.trim_b = final_code[1];
             want.fb_a = 1'b0;
@@ -181,15 +285,15 @@ module tb_rb_cal_search;
             return want;
         end
 
-        local_period = period - SYNC_PERIODS;
-        op = local_period / OPAMP_PERIODS;
-        local_period = local_period % OPAMP_PERIODS;
+        local_period = period - cal_start;
+        op = local_period / opamp_periods(cal_mode);
+        local_period = local_period % opamp_periods(cal_mode);
         if (op == 1) begin
             want.trim_a = final_code[0];
             want.sel_b = 1'b1;
         end
 
-        if (local_period == 6 * BIT_PERIODS) begin
+        if (local_period == 6 * bit_periods(cal_mode)) begin
             if (op == 0)
                 want.trim_a = final_code[0];
             else
@@ -197,10 +301,10 @@ module tb_rb_cal_search;
             return want;
         end
 
-        bit_number = local_period / BIT_PERIODS;
-        phase = local_period % BIT_PERIODS;
-        open_loop = phase != 0;
-        want.latch_clk = phase == BIT_PERIODS - 1;
+        bit_number = local_period / bit_periods(cal_mode);
+        phase = local_period % bit_periods(cal_mode);
+        open_loop = phase >= first_open(cal_mode);
+        want.latch_clk = phase == bit_periods(cal_mode) - 1;
         if (op == 0) begin
             want.trim_a = trial_code[0][bit_number];
             want.fb_a = !open_loop;
@@ -229,17 +333,44 @@ module tb_rb_cal_search;
         got.latch_clk = latch_clk;
         got.run = run;
         got.done = done;
+        got.mode = mode;
+        got.fclk = fclk;
         return got;
     endfunction
 
     function automatic string show(input outputs_t value);
-        return $sformatf("trim_a %b trim_b %b fb_a %b cm_a %b rnd_a %b fb_b %b cm_b %b rnd_b %b sel_b %b latch_clk %b run %b done %b",
+        return $sformatf("trim_a %b trim_b %b fb_a %b cm_a %b rnd_a %b fb_b %b cm_b %b rnd_b %b sel_b %b latch_clk %b run %b done %b mode %b fclk %b",
                          value.trim_a, value.trim_b, value.fb_a, value.cm_a, value.rnd_a, value.fb_b, value.cm_b,
-                         value.rnd_b, value.sel_b, value.latch_clk, value.run, value.done);
+                         value.rnd_b, value.sel_b, value.latch_clk, value.run, value.done, value.mode, value.fclk);
     endfunction
 
+    // fclk edges
+    // fclk may change only at a clock edge, once, and never to X or Z. The second reset of each case clears it
+    // between edges, so the watch ends before that.
+    logic    watch_fclk;
+    realtime clock_edge_at;
+    realtime fclk_edge_at;
+    int      fclk_faults;
+
+    always @(fclk)
+        if (watch_fclk) begin
+            if ($isunknown(fclk) || $realtime != clock_edge_at || $realtime == fclk_edge_at) begin
+                fclk_faults++;
+                $display("FAIL fclk %b at %.3f us, last clock edge at %.3f us", fclk, $realtime / 1000.0,
+                         clock_edge_at / 1000.0);
+            end
+            fclk_edge_at = $realtime;
+        end
+
+    task automatic clock(input logic level);
+        clock_edge_at = $realtime;
+        clk = level;
+    endtask
+
     // Seeding
-    // The first cases put the offsets at both ends of the trim range and beyond, the rest are drawn.
+    // Cases 0 to 3 put the offsets at both ends of the trim range, 1.4 times beyond and at zero with sleep low,
+    // cases 4 to 7 do the same in sleep mode, and the rest are drawn. Each case from 8 on takes its sleep edges
+    // from the scenarios in turn.
     task automatic seed_case(input int number);
         for (int op = 0; op < 2; op++) begin
             for (int u = 0; u < 64; u++)
@@ -247,6 +378,8 @@ module tb_rb_cal_search;
             unit_mv[op] = between(STEP_LOW_MV, STEP_HIGH_MV) / 2.0;
             gain[op] = between(GAIN_LOW, GAIN_HIGH);
             offset_mv[op] = between(-OFFSET_SPAN_MV, OFFSET_SPAN_MV);
+            slew_mv[op][0] = RAIL_MV / between(RECOVERY_FULL_LOW_US, RECOVERY_FULL_HIGH_US) * PERIOD_US;
+            slew_mv[op][1] = RAIL_MV / between(RECOVERY_HALF_LOW_US, RECOVERY_HALF_HIGH_US) * PERIOD_US;
         end
         latch_offset_mv = between(-LATCH_OFFSET_MV, LATCH_OFFSET_MV);
         for (int op = 0; op < 2; op++)
@@ -254,11 +387,71 @@ module tb_rb_cal_search;
                 dac_mv[op][code] = unit_mv[op] * imbalance(op, code[5:0]);
 
         // 63 units is the end of the range in either direction.
-        case (number)
-            0: begin offset_mv[0] = -63.0 * unit_mv[0]; offset_mv[1] = 63.0 * unit_mv[1]; end
-            1: begin offset_mv[0] = 63.0 * unit_mv[0]; offset_mv[1] = -63.0 * unit_mv[1]; end
-            2: begin offset_mv[0] = -90.0 * unit_mv[0]; offset_mv[1] = 90.0 * unit_mv[1]; end
-            3: begin offset_mv[0] = 0.0; offset_mv[1] = 0.0; end
+        if (number < SPECIAL_CASES)
+            case (number % 4)
+                0: begin offset_mv[0] = -63.0 * unit_mv[0]; offset_mv[1] = 63.0 * unit_mv[1]; end
+                1: begin offset_mv[0] = 63.0 * unit_mv[0]; offset_mv[1] = -63.0 * unit_mv[1]; end
+                2: begin offset_mv[0] = -90.0 * unit_mv[0]; offset_mv[1] = 90.0 * unit_mv[1]; end
+                default: begin offset_mv[0] = 0.0; offset_mv[1] = 0.0; end
+            endcase
+    endtask
+
+    // Sleep edges of a case, as times from the first rising edge after the release of rst_n, in periods
+    scenario_t scenario;
+    logic      first_level;
+    int        events;
+    real       event_at[MAX_EVENTS];
+
+    function automatic int drawn(input int low, input int high);
+        return low + int'($floor((high - low + 1) * uniform()));
+    endfunction
+
+    // An edge that the logic sees at the end of period `seen`, at a drawn point of period seen - 2.
+    task automatic edge_seen_in(input int seen);
+        event_at[events] = seen - 2 + between(0.02, 0.98);
+        events++;
+    endtask
+
+    task automatic plan_edges(input int number, input real release_at);
+        int hold, done_first, done_second, seen;
+
+        events = 0;
+        if (number < SPECIAL_CASES) begin
+            scenario = number < 4 ? NO_EDGE : SLEEP_THROUGHOUT;
+        end else begin
+            scenario = scenario_t'(number % SCENARIOS);
+        end
+        first_level = scenario == SLEEP_THROUGHOUT ? 1'b1 : scenario == NO_EDGE ? 1'b0 : uniform() < 0.5;
+
+        done_first = SYNC_PERIODS + 2 * opamp_periods(first_level);
+        case (scenario)
+            DURING_RESET: begin
+                event_at[0] = between(-2.9, release_at - 0.02);
+                events = 1;
+            end
+            DURING_SEARCH_A:
+                edge_seen_in(drawn(SYNC_PERIODS + 1, SYNC_PERIODS + 6 * bit_periods(first_level) - 1));
+            DURING_SEARCH_B:
+                edge_seen_in(SYNC_PERIODS + opamp_periods(first_level)
+                             + drawn(0, 6 * bit_periods(first_level) - 1));
+            IN_HOLD: begin
+                hold = SYNC_PERIODS + 6 * bit_periods(first_level);
+                if (uniform() < 0.5)
+                    hold += opamp_periods(first_level);
+                edge_seen_in(hold);
+            end
+            WHILE_RUNNING: begin
+                // into the other mode and back, each while the filter runs
+                seen = done_first + drawn(0, 20);
+                edge_seen_in(seen);
+                done_second = seen + 1 + 2 * opamp_periods(!first_level);
+                edge_seen_in(done_second + drawn(0, 20));
+            end
+            WITHIN_SYNCHRONISER: begin
+                event_at[0] = drawn(SYNC_PERIODS, done_first + 10) + between(0.02, 0.98);
+                event_at[1] = event_at[0] + between(0.05, 1.95);
+                events = 2;
+            end
             default: ;
         endcase
     endtask
@@ -269,11 +462,27 @@ module tb_rb_cal_search;
     int off_nearest;
     int off_nearest_logic;
     int details;
+    int unfinished;
+    int scenario_cases[SCENARIOS];
 
     task automatic note(input string line);
         if (details < DETAIL_LINES)
             $display("FAIL %s", line);
         details++;
+    endtask
+
+    // Advance time by `span`, toggling sleep at every planned edge on the way. t0 is the time of period 0.
+    int next_event;
+
+    task automatic advance(input realtime t0, input realtime span);
+        realtime end_at;
+        end_at = $realtime + span;
+        while (next_event < events && t0 + event_at[next_event] * PERIOD < end_at) begin
+            #(t0 + event_at[next_event] * PERIOD - $realtime);
+            sleep = !sleep;
+            next_event++;
+        end
+        #(end_at - $realtime);
     endtask
 
     task automatic run_case(input int number);
@@ -282,30 +491,50 @@ module tb_rb_cal_search;
         logic [5:0] final_seen[2];
         logic [5:0] nearest[2];
         int bad_periods;
+        int period;
         real release_fraction;
+        realtime t0;
+        logic bad;
 
         seed_case(number);
         reference_search(0);
         reference_search(1);
+        release_fraction = between(0.02, 0.98);
+        plan_edges(number, -1.0 + release_fraction);
+        scenario_cases[scenario]++;
         details = 0;
         bad_periods = 0;
 
         // Reset with the clock running, then a release at a drawn point of the period
+        watch_fclk = 1'b0;
         rst_n = 1'b0;
         cmp = 1'b0;
+        sleep = first_level;
         latch_clk_before = 1'b0;
         out_mv[0] = 0.0;
         out_mv[1] = 0.0;
+        cal_start = -1;
+        cal_mode = 1'b0;
+        fall_period = -1;
+        next_event = 0;
+        t0 = $realtime + 3 * PERIOD;
         repeat (2) begin
-            #(PERIOD / 2) clk = 1'b1;
-            #(PERIOD / 2) clk = 1'b0;
+            advance(t0, PERIOD / 2);
+            clock(1'b1);
+            advance(t0, PERIOD / 2);
+            clock(1'b0);
         end
-        release_fraction = between(0.02, 0.98);
-        #(PERIOD * release_fraction) rst_n = 1'b1;
-        #(PERIOD * (1.0 - release_fraction));
+        advance(t0, PERIOD * release_fraction);
+        rst_n = 1'b1;
+        advance(t0, PERIOD * (1.0 - release_fraction));
+        watch_fclk = 1'b1;
+        fclk_edge_at = -1.0;
 
-        for (int period = 0; period <= DONE_PERIOD + AFTER_DONE; period++) begin
-            clk = 1'b1;
+        period = 0;
+        while (period <= PERIOD_LIMIT && (next_event < events || !running(period - AFTER_DONE))) begin
+            sampled[period] = sleep;
+            model_edge(period);
+            clock(1'b1);
             #1ns;
 
             // The latch fires on the rising edge of latch_clk and holds its answer.
@@ -315,16 +544,33 @@ module tb_rb_cal_search;
 
             want = expected(period);
             got = observed();
-            if (got !== want) begin
-                bad_periods++;
+            bad = got !== want;
+            if (bad) begin
                 note($sformatf("case %0d period %0d: got      %s", number, period, show(got)));
                 note($sformatf("case %0d period %0d: expected %s", number, period, show(want)));
             end
 
-            #(PERIOD / 2 - 1ns) clk = 1'b0;
-            #(PERIOD / 2);
-            out_mv[0] = step_opamp(0, out_mv[0], fb_a, cm_a, trim_a, rnd_a);
-            out_mv[1] = step_opamp(1, out_mv[1], fb_b, cm_b, trim_b, rnd_b);
+            advance(t0, PERIOD / 2 - 1ns);
+            clock(1'b0);
+            #1ns;
+            if (fclk !== expected_fclk(period, 1'b0)) begin
+                bad = 1'b1;
+                note($sformatf("case %0d period %0d: fclk %b in the low half, expected %b", number, period, fclk,
+                               expected_fclk(period, 1'b0)));
+            end
+            if (bad)
+                bad_periods++;
+
+            advance(t0, PERIOD / 2 - 1ns);
+            out_mv[0] = step_opamp(0, out_mv[0], fb_a, cm_a, trim_a, rnd_a, mode);
+            out_mv[1] = step_opamp(1, out_mv[1], fb_b, cm_b, trim_b, rnd_b, mode);
+            period++;
+        end
+        watch_fclk = 1'b0;
+
+        if (period > PERIOD_LIMIT) begin
+            unfinished++;
+            $display("FAIL case %0d: no finished calibration within %0d periods", number, PERIOD_LIMIT);
         end
 
         final_seen[0] = trim_a;
@@ -399,10 +645,17 @@ module tb_rb_cal_search;
         state = seed;
         clk = 1'b0;
         rst_n = 1'b0;
+        sleep = 1'b0;
         cmp = 1'b0;
+        watch_fclk = 1'b0;
         failed_periods = 0;
         off_nearest = 0;
         off_nearest_logic = 0;
+        fclk_faults = 0;
+        unfinished = 0;
+        restarts = 0;
+        for (int k = 0; k < SCENARIOS; k++)
+            scenario_cases[k] = 0;
 
         for (int number = 0; number < CASES; number++)
             run_case(number);
@@ -410,9 +663,16 @@ module tb_rb_cal_search;
         // A search that follows its latch can still end a code off the nearest DAC level, where the latch's
         // offset or a DAC step moves its threshold past the offset. Those codes are printed but are no failure of
         // the logic, and the residual rows hold what they cost.
-        failures = failed_periods + off_nearest_logic;
+        failures = failed_periods + off_nearest_logic + fclk_faults + unfinished;
         $display("cases %0d, seed %0d", CASES, seed);
+        $display("cases by sleep edges: none %0d, sleep throughout %0d, during reset %0d, during the search of A %0d, during the search of B %0d, in a hold period %0d, while running %0d, within the synchroniser %0d",
+                 scenario_cases[NO_EDGE], scenario_cases[SLEEP_THROUGHOUT], scenario_cases[DURING_RESET],
+                 scenario_cases[DURING_SEARCH_A], scenario_cases[DURING_SEARCH_B], scenario_cases[IN_HOLD],
+                 scenario_cases[WHILE_RUNNING], scenario_cases[WITHIN_SYNCHRONISER]);
+        $display("calibrations restarted by a sleep edge %0d", restarts);
         $display("periods differing %0d", failed_periods);
+        $display("fclk edges off a clock edge, doubled or unknown %0d", fclk_faults);
+        $display("cases without a finished calibration %0d", unfinished);
         $display("final codes off the nearest %0d, of which the logic left the latch's answers in %0d", off_nearest,
                  off_nearest_logic);
         $display("off_nearest_codes = %0d", off_nearest);
