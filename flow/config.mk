@@ -5,6 +5,7 @@ SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = rb_cal
 export PLATFORM = sky130hd
 
+# Both front ends define SYNTHESIS, under which rb_cal takes the kit's clock gate cell.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(abspath $(FLOW_SOURCE)/../rtl/rb_cal.sv)
 export SDC_FILE = $(FLOW_SOURCE)/rb_cal.sdc

@@ -254,6 +254,28 @@ module rb_cal (
             gate <= gate_request;
     end
 
-    assign fclk = select ? (gate && divided) : (gate && clk);
+    // clk passes the kit's integrated clock gate, whose latch takes the gate level while clk is low, so a skew
+    // between clk at the gate flop and at the clock gate cannot cut a pulse, and OpenSTA times the gate against
+    // clk through the cell's own setup and hold arcs. Outside synthesis a model of the cell stands in for it. The
+    // AND with gate itself keeps fclk low while reset holds clk and the cell's latch unknown.
+    logic gated_clk;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (gate),
+        .GCLK (gated_clk)
+    );
+`else
+    logic gate_latched;
+
+    always_latch
+        if (!clk)
+            gate_latched = gate;
+
+    assign gated_clk = clk && gate_latched;
+`endif
+
+    assign fclk = gate && (select ? divided : gated_clk);
 
 endmodule

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import flow  # noqa: E402
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "flow.py"
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "flow.py"
 FINISH = Path(__file__).resolve().parent / "cases" / "flow_finish.rpt"
 
 POWER_TABLE = """Corner: {corner}
@@ -193,3 +195,44 @@ def test_failed_step_fails(tmp_path):
         flow.run([sys.executable, "-c", "print('step log'); raise SystemExit(3)"], tmp_path / "step.log", tmp_path,
                  dict(os.environ))
     assert "step log" in (tmp_path / "step.log").read_text()
+
+
+# Constraints against the ports of rb_cal
+
+def rb_cal_ports():
+    """{name: direction} from the port list of rtl/rb_cal.sv, one port a line."""
+    text = (ROOT / "rtl" / "rb_cal.sv").read_text()
+    header = text[text.index("module rb_cal ("):text.index(");", text.index("module rb_cal ("))]
+    return {name: direction for direction, name in
+            re.findall(r"(?m)^\s*(input|output)\s+logic(?:\s*\[[^]]*\])?\s+(\w+)", header)}
+
+
+def sdc_lines():
+    return [line.strip() for line in (ROOT / "flow" / "rb_cal.sdc").read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def test_ports_are_read():
+    ports = rb_cal_ports()
+    assert [name for name, direction in ports.items() if direction == "input"] == ["clk", "rst_n", "sleep", "cmp"]
+    assert "mode" in ports and "fclk" in ports and ports["trim_a"] == "output"
+
+
+def test_every_input_has_a_delay():
+    delayed = " ".join(line for line in sdc_lines() if line.startswith("set_input_delay"))
+    for name, direction in rb_cal_ports().items():
+        if direction == "input" and name != "clk":
+            assert re.search(rf"\b{name}\b", delayed), name
+
+
+def test_sleep_is_asynchronous_like_rst_n():
+    for command in ("set_max_delay -ignore_clock_latency 100 -from", "set_false_path -hold -from"):
+        lines = [line for line in sdc_lines() if line.startswith(command)]
+        assert any("rst_n" in line and "sleep" in line for line in lines), command
+
+
+def test_fclk_is_an_output_bounded_from_its_launching_edge():
+    lines = sdc_lines()
+    assert "set_max_delay 100 -to [get_ports fclk]" in lines
+    assert "set_output_delay -clock clk -max 0 [get_ports fclk]" in lines
+    assert not any(line.startswith("create_generated_clock") for line in lines)
