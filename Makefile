@@ -60,7 +60,7 @@ CROSSINGS := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ff_hot_1v62_high_rc ff_cold
 crossings: build
 	rm -rf build/crossings
 	status=0; \
-	signoff sim benches/crossings.toml filter opamp_ac opamp_reset dac tgate phases latch trim --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
+	signoff sim benches/crossings.toml filter sleep opamp_ac opamp_reset dac tgate phases latch trim --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
 		--samples 0 -j 8 --out build/crossings > build/crossings.log || status=1; \
 	$(PYTHON) scripts/crossings_record.py build/crossings --record doc/records/crossings.md || status=1; \
 	exit $$status

@@ -19,15 +19,13 @@ rclk clk_src clk 1k
 * Reset is released in the low half of the fourth period, clear of any clock edge.
 vrst rst_src 0 pwl(0 0 {3.75*period} 0 {3.75*period+20n} {vdd})
 rrst rst_src rstn 1k
-
-* fclk and mode, provisional
-* The logic that drives fclk and mode is merged later. Until then fclk is the bench's clk and mode is held low,
-* which is the 250 Hz mode.
-vmode mode_src 0 0
-rmode mode_src mode 1k
+* sleep is high from power-up when the deck sets sleep=1, and a deck may raise it at tsleep and lower it at twake
+.param sleep=0 tsleep=1 twake=2
+vsleep sleep_src 0 pwl(0 0 20u {vdd*sleep} {tsleep} {vdd*sleep} {tsleep+20n} {vdd} {twake} {vdd} {twake+20n} {vdd*sleep})
+rsleep sleep_src sleep 1k
 
 * device under test
-xbq vdd 0 vin vout vcm iref_n clk mode
+xbq vdd 0 vin vout vcm iref_n fclk mode
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + rnd_a rnd_b fb_a cm_a fb_b cm_b sel_b latch_clk run cmp ph1 ph1b ph2 ph2b rb_biquad
 
@@ -39,13 +37,13 @@ xnext_dump vdd_next 0 vcm next_in ph1 ph1b rb_tgate
 xnext_cap next_in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * calibration logic
-abridge_in [clk rstn cmp] [clk_d rstn_d cmp_d] to_logic
+abridge_in [clk rstn sleep cmp] [clk_d rstn_d sleep_d cmp_d] to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
-acal [clk_d rstn_d cmp_d] [done_d run_d latch_clk_d sel_b_d cm_b_d fb_b_d cm_a_d fb_a_d rnd_b_d rnd_a_d
-+ tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d ta5_d ta4_d ta3_d ta2_d ta1_d ta0_d] cal
+acal [clk_d rstn_d sleep_d cmp_d] [fclk_d mode_d done_d run_d latch_clk_d sel_b_d cm_b_d fb_b_d cm_a_d fb_a_d
++ rnd_b_d rnd_a_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d ta5_d ta4_d ta3_d ta2_d ta1_d ta0_d] cal
 .model cal d_cosim simulation="$ROOT/build/rb_cal_cosim.so"
-abridge_out [run_d latch_clk_d sel_b_d cm_b_d fb_b_d cm_a_d fb_a_d rnd_b_d rnd_a_d
+abridge_out [fclk_d mode_d run_d latch_clk_d sel_b_d cm_b_d fb_b_d cm_a_d fb_a_d rnd_b_d rnd_a_d
 + tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d ta5_d ta4_d ta3_d ta2_d ta1_d ta0_d]
-+ [run latch_clk sel_b cm_b fb_b cm_a fb_a rnd_b rnd_a
++ [fclk mode run latch_clk sel_b cm_b fb_b cm_a fb_a rnd_b rnd_a
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)

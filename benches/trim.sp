@@ -6,7 +6,7 @@
 * The run stops where op-amp B's search begins (sel_b rising). tstop only bounds a run in which it never does.
 * The stop level lies above half of the highest supply and below the lowest, so the measure of the edge at half
 * the supply always has its crossing inside the run.
-.param tstop={130*period}
+.param tstop={140*period}
 
 * Between clock edges the circuit settles within a few microseconds, so the step may grow to 2 us there,
 * which still leaves points inside the 7 us windows of the offset measurements.

@@ -151,8 +151,9 @@ unknown outputs is row ``logic_reset``. Both rows are held at zero. The script f
 testbench does not compile or when a result line is missing or garbled.
 
 The search bench (tests/tb_rb_cal_search.sv) runs 200 seeded cases. Each case releases rst_n at a drawn point of a
-period and runs both searches against the behavioural blocks below. The first four cases put the offsets at both
-ends of the trim range, at 1.4 times the ends and at zero, and the rest are drawn.
+period, runs both searches against the behavioural blocks below, and takes its sleep edges from one of the
+scenarios in the second table. The first four cases of the first two scenarios put the offsets at both ends of
+the trim range, at 1.4 times the ends and at zero, and the rest are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -165,26 +166,55 @@ ends of the trim range, at 1.4 times the ends and at zero, and the rest are draw
        about (2c - 63) units. The rounding unit is a unit of its own, on the other side while rnd is high.
      - every unit 1 + N(0, 3.5%); one code step 0.26 to 0.36 mV at the input
    * - op-amp
-     - in unity gain (fb) its output is the input offset less the DAC's correction; open loop (cm) it integrates
-       that input, reaching its gain after 16 periods, and clips at 0.9 V from vcm
-     - input offset within +-12.5 mV (the range is about +-9.5 mV); gain 300 to 700
+     - in unity gain (fb) its output slews towards the input offset less the DAC's correction, leaving a rail in
+       10 to 15 us at full bias and 36 to 48 us at half bias; open loop (cm) it integrates that input, reaching
+       its gain after 16 periods, and clips at 0.9 V from vcm
+     - input offset within +-12.5 mV (the range is about +-9.5 mV); gain 210 to 700, from the half-bias figure
+       to the full-bias one
    * - latch
      - fires on the rising edge of latch_clk and holds its answer, which is 1 while the selected op-amp's output
        lies above the latch offset
      - offset within +-15 mV at the op-amp output
 
-The bench checks all twelve outputs in every period, from the first edge after the release to eight periods after
-done, against the sequence of the Calibration section, with trial codes from a reference search that asks the same
-behavioural blocks. Every period that differs is one failure, and so is every final code that differs from the
-code to which the latch's answers lead. The bench also compares each final code with the nearest code, the one
-whose own DAC level leaves the smallest residual (either of two equally near codes will do), and prints every
-final code off the nearest as ``off_nearest_codes`` with the residuals of both codes and where the search's
-threshold between them lay. That count is no failure of the logic, because a search that only reads its latch
-cannot see the latch's offset or a DAC step, and no row holds it (see below).
+.. list-table::
+   :header-rows: 1
 
-The reset test (tests/tb_rb_cal_reset.sv) holds rst_n low from the start with clk and cmp unknown, steps both
-through X, Z, 0 and 1, and counts every output bit that is X or Z. It then releases rst_n, runs 40 periods with cmp
-unknown so that the trim codes go unknown, asserts rst_n between edges with clk unknown and counts again.
+   * - Sleep edges
+     - Cases
+   * - none
+     - 28
+   * - sleep high throughout
+     - 28
+   * - during reset
+     - 24
+   * - during the search of A
+     - 24
+   * - during the search of B
+     - 24
+   * - in a hold period
+     - 24
+   * - while running, into the other mode and back
+     - 24
+   * - two edges within the synchroniser's window
+     - 24
+
+The bench keeps its own account of the synchronisers and of every restart, and checks all fourteen outputs in
+every period, from the first edge after the release to eight periods after the last done, against the sequences
+of the Calibration and Sleep mode sections, with trial codes from a reference search that asks the same
+behavioural blocks. It samples fclk in both halves of every period. Every period that differs is one failure, and
+so is every fclk change away from a clock edge and every final code that differs from the code to which the
+latch's answers lead. The bench also compares each final code with the nearest code, the one whose own DAC level
+leaves the smallest residual (either of two equally near codes will do), and prints every final code off the
+nearest as ``off_nearest_codes`` with the residuals of both codes and where the search's threshold between them
+lay. That count is no failure of the logic, because a search that only reads its latch cannot see the latch's
+offset or a DAC step, and no row holds it (see below).
+
+The reset test (tests/tb_rb_cal_reset.sv) holds rst_n low from the start with clk, sleep and cmp unknown, steps
+them through X, Z, 0 and 1, and counts every output bit that is X or Z, fclk and mode included. It then releases
+rst_n three times, once with cmp unknown so that the trim codes go unknown, once with sleep unknown at the release
+and once in sleep mode with fclk high, and each time asserts rst_n between edges with clk unknown and counts
+again. The cycle test (tests/test_rb_cal.py, under pytest) checks the same sequences period by period at a few
+fixed codes, with sleep edges in every stage.
 
 .. list-table::
    :header-rows: 1
@@ -194,31 +224,30 @@ unknown so that the trim codes go unknown, asserts rst_n between edges with clk 
      - Notes
    * - failures (row ``logic_bench``)
      - 0
-     - 0 periods differ, and every final code is where the latch's answers lead
+     - 0 periods differ, 0 fclk faults, 143 calibrations restarted by a sleep edge
    * - off_nearest_codes
-     - 15
-     - 15 of the 400 final codes are one code off the nearest DAC level
+     - 14
+     - 14 of the 400 final codes are one code off the nearest DAC level
    * - reset_unknowns (row ``logic_reset``)
      - 0
-     - 36 checks
+     - 264 checks
    * - failures with latch_clk one period early
-     - 4800
-     - 4800 periods differ (tests/faults/cal_latch_early.patch, the planted logic fault)
+     - 7008
+     - 7007 periods differ and one final code leaves the latch's answers (tests/faults/cal_latch_early.patch,
+       the planted logic fault)
 
-The figures come from ``signoff sim signoff/redbiquad.toml logic --out DIR``, which takes about 4 s.
+The figures come from ``signoff sim signoff/redbiquad.toml logic --out DIR``, which takes about 8 s.
 
-In all 15 searches that end off the nearest code the logic gave the codes that the latch's answers called for, and
+In all 14 searches that end off the nearest code the logic gave the codes that the latch's answers called for, and
 it ended on a neighbour of the nearest code. The rounding unit puts the search's threshold one real unit from each
 DAC level, but the midpoint between two levels lies half the real step away, and a latch offset over the op-amp's
 gain moves the threshold further. An offset that falls between the threshold and the midpoint ends the search on
-the other code, and the bench names the cause of each. In nine the latch offset alone is enough (it moves the
-threshold by up to 50 uV at a gain of 300), in one the DAC alone, in two either of them, and three need both. The
-largest DAC term is at the mid-code carry of op-amp A in case 145, where a step of 2.41 units against a rounding
-unit of 0.94 moves the threshold by 43 uV, and with its latch term that case leaves a residual of 0.268 mV where
-the nearest code leaves 0.125 mV, the worst of the 15. These are terms that the offset budget already carries (DNL
-at the carry, latch offset over gain), and the residual rows hold what they cost at every corner and on the
-mismatch samples. The search's own claim to end on the nearest code holds only against the thresholds that its
-latch and DAC really give.
+the other code, and the bench names the cause of each. In nine the latch offset alone is enough (at a gain of 210
+a latch offset of 15 mV moves the threshold by up to 71 uV), in one the DAC alone, in two either of them, and two
+need both. The worst of the 14 leaves 0.204 mV. These are terms that the offset budget already carries (DNL at the
+carry, latch offset over gain), and the residual rows hold what they cost at every corner and on the mismatch
+samples. The search's own claim to end on the nearest code holds only against the thresholds that its latch and
+DAC really give.
 
 Model
 -----
@@ -520,6 +549,204 @@ extraction. Every row is met at every crossing. The lowest phase margin is 59.9 
 passives, where the unity-gain reset keeps 68.2 deg, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the
 step error stays between 1.41% and 1.44%.
 
+Sleep mode
+----------
+
+A level input, sleep, selects a 40 Hz corner for sleep monitoring. Three things change together, and nothing else
+does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 250 Hz mode (sleep low)
+     - Sleep mode (sleep high)
+   * - fclk, the clock of rb_phases
+     - clk, 32.768 kHz
+     - clk/6, 5461.33 Hz, 50% duty
+   * - CintA, CintB in feedback
+     - 105 units each
+     - 110 units each
+   * - bias of both op-amps and DACs
+     - 10 nA a unit on vbn
+     - 5 nA a unit
+   * - unity-gain reset periods before each open-loop test
+     - 1
+     - 2
+
+Cin, Cfb, CQ and C3 stay as they are, so Q stays 5/7 and the ideal loop's corner is 39.90 Hz. The phases are six
+times longer, so half the gain-bandwidth still settles with margin, and in weak inversion the trim step in volts
+(2 Iu/gm1) does not depend on the bias. The logic drives one level, mode, high in sleep mode, which reaches the
+analog through its own rb_drv like every other logic input and sets the capacitor banks and the bias. mode changes
+only while run is low, with the phases stopped and both op-amps in unity gain.
+
+Switched units
+~~~~~~~~~~~~~~
+
+rb_caps holds a bank of 5 units beside each Cint (xcia_sleep and xcib_sleep). Its top plate is the summing node in
+both modes, and only its bottom plate is switched, by static rb_tgate switches in rb_biquad: to the op-amp's output
+(v1 or vout) in sleep mode and to vcm in the 250 Hz mode. No switch touches a summing node, so a mode change
+injects no charge there. In the 250 Hz mode the bank hangs from the summing node to vcm and carries no signal
+charge, but it lowers the feedback factor (0.906 to 0.871 for A), which costs about 2 deg of phase margin and, by
+the same token, narrows the band over which each op-amp's wideband noise is sampled. The static gate itself costs
+0.006 deg (0.09 deg in sleep mode) against a bank wired straight to its node. Switching units in rather than out
+keeps the output's load in sleep mode close to that of the 250 Hz mode, because the bank then sits in parallel
+with Cint.
+
+Bias switch
+~~~~~~~~~~~
+
+rb_bias switches a second diode of the same 10 units in beside the first. The 100 nA reference still flows, each
+diode takes half of it, and every mirror on vbn halves. The switch (W/L = 1/0.5) sits in the second diode's drain,
+where its drop only moves a saturated drain. In the source it would subtract from the gate-source voltage and cost
+up to 0.6% of the halving. In a scratch deck of both diodes and a 10-unit mirror the drain switch takes under 0.01%
+off the halving at the three corners and leaks about 2.5 pA at ff_hot while open. Each op-amp with its DAC draws
+444 nA in sleep mode against 882 nA in the 250 Hz mode at tt.
+
+Logic
+~~~~~
+
+sleep goes through two flops on clk, like the release of rst_n, and both synchronisers leave reset together. At
+the first edge after the release the logic starts in the mode that the synchroniser holds, and from then on every
+change of the synchronised level is handled like a reset release: run and done fall, mode takes the new level, and
+both op-amps are trimmed again from code 100000 before run rises. A sleep edge during calibration restarts the
+search at the latest level. The search always runs on clk, with 19 periods a bit in sleep mode (two reset periods,
+16 open loop, the latch period), because at half bias the first stage needs 36 to 48 us to leave a rail. Note that
+every search rails its output in the bit 4 test, which starts 16 code steps (about 4.8 mV) from the crossing: in
+sleep mode at tt v1 reaches 1.797 V during op-amp A's search (trim bench at sleep=1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (clk periods)
+     - 250 Hz mode
+     - Sleep mode
+   * - synchroniser after the release of rst_n
+     - 2
+     - 2
+   * - op-amp A: six bits and the hold period
+     - 109
+     - 115
+   * - op-amp B: the same
+     - 109
+     - 115
+   * - from the release of rst_n, or from a sleep edge, to run
+     - 220 to 221
+     - 232 to 233
+
+fclk is clk, or the output of a divide-by-6 counter, passed through a gate. The gate is a flop on the falling edge
+of clk that rst_n clears at once, so fclk is low and known during reset, and it is the one falling-edge flop of the
+logic. It opens on the falling edge before run rises, so the first rising edge of fclk comes with run, and the
+divider is held while run is low. The divider holds on the edge that lowers run, so no fclk edge comes with the fall
+of run, and the gate closes on the falling edge of the period after run falls, so rb_phases sees a last falling
+edge with its enable already low and clears its own enable flop. The multiplexer between clk and the divider changes
+only while the gate is closed, so a mode change never reaches fclk as a short pulse. In the 250 Hz mode this lets
+two more clock pulses through after run falls, and in sleep mode the last high half of fclk lasts 2 to 4 periods
+instead of 3. The filter restarts from zero state after every calibration, so neither reaches the output.
+
+Sleep bench
+~~~~~~~~~~~
+
+The bench ``sleep`` (benches/sleep.sp, on the filter bench's rig) covers both mode changes in one run. It releases
+rst_n with sleep low, lets the 250 Hz filter run for 20 periods, raises sleep, and reads the recalibration time
+and the offsets at sleep bias. 100 fclk periods after run it steps vin by 200 mV in the middle of fclk's low half,
+and its post script (scripts/step_error.py --mode sleep) samples the input at each fall of fclk and the output at
+the next rise and compares them with the bilinear 40 Hz Butterworth at 5461.33 Hz over 200 fclk periods. Power is
+the mean supply power over 8 fclk periods that end 8 before the step. Once the last output sample is taken it
+lowers sleep and reads the recalibration time and the offsets in the 250 Hz mode again. The windows are placed
+from measured edges: the offsets in the last quarter of each hold period, which for A ends where sel_b rises and for
+B where run rises. One run takes about 9 minutes on one thread at tt. The trim bench takes the mode as the
+parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - step error against 40 Hz, % (function_sleep, at most 3)
+     - 1.17
+     - 1.16
+     - 1.20
+   * - DC gain, dB (dc_gain_sleep)
+     - -0.006
+     - -0.008
+     - -0.002
+   * - residual offsets of A and B at sleep bias, mV (offset_a_sleep, offset_b_sleep)
+     - 0.134, 0.134
+     - 0.014, 0.014
+     - 0.109, 0.109
+   * - residual offsets after the return, mV (offset_a_wake, offset_b_wake)
+     - 0.134, 0.134
+     - 0.013, 0.013
+     - 0.119, 0.119
+   * - clk periods from the rise of sleep to run (recalibration_time_sleep)
+     - 232.4
+     - 232.4
+     - 232.4
+   * - clk periods from the fall of sleep to run (recalibration_time_wake)
+     - 220.4
+     - 220.4
+     - 220.4
+   * - supply power in sleep mode, uW (power_sleep, at most 2 at tt)
+     - 1.79
+     - 1.60
+     - 1.99
+
+The step error sits at the ideal loop's own 1.17% (section Model), and the corner from the model is 39.89 Hz at
+every corner (row ``corner_freq_sleep``). At tt the trim bench finds code 29 for op-amp A in both modes.
+
+Loads in each mode
+~~~~~~~~~~~~~~~~~~
+
+opamp_ac, opamp_reset, noise and dac carry ``.param sleep=0``. At 0 the switched units sit on vcm and the bias is
+full, and at 1 the units join each Cint and rb_bias runs at half current. Rows with ``at = {sleep = 1}`` make
+signoff append ``.param sleep=1``. On the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin of the worst integrating loop, 250 Hz mode, deg (opamp_pm)
+     - 60.7
+     - 63.2
+     - 58.9
+   * - phase margin of the worst integrating loop, sleep mode, deg (opamp_pm_sleep)
+     - 60.2
+     - 62.0
+     - 59.3
+   * - open-loop gain, sleep mode, dB (opamp_gain_sleep)
+     - 83.2
+     - 82.2
+     - 83.6
+   * - phase margin of A's unity-gain reset, 250 Hz mode, deg (reset_pm_a)
+     - 68.3
+     - 70.0
+     - 66.6
+   * - phase margin of A's unity-gain reset, sleep mode, deg (reset_pm_a_sleep)
+     - 69.4
+     - 70.9
+     - 68.3
+   * - unity-gain frequency of loop A, sleep mode, kHz
+     - 92.2
+     - 88.2
+     - 93.6
+   * - trim step at sleep bias, mV (250 Hz mode)
+     - 0.300 (0.302)
+     - 0.260 (0.263)
+     - 0.356 (0.357)
+
+B's reset loop is within 0.03 deg of A's. In the 250 Hz mode the reset loses more to the banks than the
+integrating loops do (3.3 to 4.0 deg), because fb ties the output to the summing node and the bank's 0.5 pF then
+loads the output. In sleep mode the bank's bottom plate is on the output itself. The phase margin in sleep mode
+stays within 1.3 deg of the 250 Hz mode's because the output's load hardly changes, and the schematic reads 64.3,
+65.6 and 63.7 deg there, so the extraction costs about 4 deg in both modes. The figures come from ``signoff sim
+signoff/redbiquad.toml opamp_ac opamp_reset dac --corner tt,ss_cold,ff_hot --at sleep=0,1``.
+
 Noise
 -----
 
@@ -632,6 +859,12 @@ sky130hd. The constraints describe the analog around the logic:
    * - rst_n
      - 100 ns max delay from the port, no removal check
      - the chip's reset is asynchronous to clk, so only the reset net's own delay is bounded
+   * - sleep
+     - as rst_n
+     - asynchronous to clk, into its own two-flop synchroniser
+   * - fclk
+     - 100 ns max delay from the clk edge that launches each of its edges, min output delay 0
+     - its edges come from both edges of clk (see below)
    * - every output
      - 5 fF load, settled within 100 ns of the clock edge (output delay of the period less 100 ns)
      - each drives one rb_drv input (about 3 fF of gate and its wire)
@@ -646,7 +879,18 @@ SDC above. check_setup must find no unconstrained path, and then the worst setup
 own metrics. A missing tool, a failed step or a report that can't be read stops the script with an error, and no
 figure is printed.
 
-The sign-off run of CI (bench flow, on the RTL with its reset synchroniser) gave these figures in 81 s on 2 cores:
+fclk is timed as an output and not as a clock. Nothing in rb_cal runs on it, so a generated clock would time
+nothing more, and a clock multiplexer and a divider are where the clock tree builder has its traps. Its edges come
+from both edges of clk, from the gate flop on the falling edge and from the divider on the rising edge, so an
+output delay referred to the rising edge would misjudge the falling-edge launches by half a period, and the max
+delay gives each edge the 100 ns budget of the other outputs from its own launching edge. In synthesis clk
+reaches the multiplexer through the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), whose enable is the
+gate flop, so a skew between clk at the flop and at the gate cannot cut or add a pulse, and OpenSTA times the
+enable against clk through the cell's own setup and hold arcs. A plain AND gate would get no such check, because
+OpenSTA infers no clock gating check for a gate whose output leaves the block without reaching a flop. Outside
+synthesis a model of the cell stands in for it, and flow/config.mk notes that synthesis depends on that cell.
+
+The flow run of the sleep-mode logic (bench flow) gave these figures in 107 s on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -655,17 +899,19 @@ The sign-off run of CI (bench flow, on the RTL with its reset synchroniser) gave
      - Slow
      - Fast
    * - Worst setup slack, 5% derate
-     - 97.77 ns
-     - 99.26 ns
+     - 97.20 ns
+     - 99.04 ns
    * - Worst hold slack, 5% derate
-     - 0.478 ns
-     - 0.207 ns
+     - 0.440 ns
+     - 0.208 ns
    * - Router violations
      - 0
      -
 
-The setup slack is the 100 ns output budget less about 2 ns, so the logic itself has the whole 30.5 us period
-to spare. The block has 284 cells on 2129.5 um2. A first run on the RTL before its synchroniser had 332 cells
+The setup slack is the 100 ns output budget less about 3 ns, and the worst path now ends at fclk, so the logic
+itself has the whole 30.5 us period to spare. The hold slacks are set by the reset synchroniser. The block has 380
+cells (45 flops and the clock gate) on 2834 um2, in a 94.2 um square die. Before the sleep mode it had 284 cells on
+2129.5 um2, and a first run on the RTL before its synchroniser had 332 cells
 (75 of them well taps, 37 flops, 8 in the clock tree) on 2304.7 um2, and its hold slack (0.88 and 0.28 ns) was
 set by a state flop feeding itself through two gates.
 
@@ -683,22 +929,24 @@ which is the state after calibration, where only the clock runs.
      - Power
    * - slow, 1.60 V, 100 C (flow's report)
      - OpenSTA's default
-     - 1520 nW
+     - 1930 nW
    * - fast, 1.95 V, -40 C (flow's report)
      - OpenSTA's default
-     - 287 nW
+     - 223 nW
    * - typical, 1.8 V, 25 C
      - OpenSTA's default
-     - 107.8 nW
+     - 141.2 nW
    * - typical, 1.8 V, 25 C
      - clock only
-     - 105.5 nW
+     - 131.9 nW
 
 On the first run, before the synchroniser, 48.4 nW of the 98.4 nW that the clock alone took at typical went to
 the clock tree and 49.5 nW to the flops' clock pins, leakage was about 1 nW, and 95% of the slow figure was
 leakage. The slow figure is at 100 C, 30 C above the specification's range, so its leakage is an upper bound. The
-logic draws no current in the transistor benches, where it is co-simulated, so the filter's ``power`` row does
-not include these 106 nW, and the datasheet adds them.
+logic draws no current in the transistor benches, where it is co-simulated, so neither the filter's ``power`` row
+nor ``power_sleep`` includes these 132 nW, and the datasheet adds them. The clock runs at 32.768 kHz in both
+modes. The clock-only figure holds every input still with sleep low, so the divider that counts in sleep mode is
+not in it, and no figure of the logic in sleep mode was read.
 
 The script prints the figures as setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
 hold_slack_fast_ns and route_violations, which rows ``flow_setup_slow`` to ``flow_route`` hold, and as

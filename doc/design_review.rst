@@ -131,9 +131,66 @@ simulation of the first landing.
        and 37.8 uV at tt rather than 13 uV, and the op-amps' flicker noise adds 55.0 and 24.4 uV.
      - Row output_noise (stretch): the noise bench, 106.4 uV at tt.
 
+The plan of the sleep mode was read before it was built, by working cases through it with short runs on copies of
+the project's own decks. The cases below held for the plan as it then stood, which switched 23 units out of each
+Cint at clk/8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - At half bias Rz stays at 91 kOhm while 1/gm6 doubles, and 23 units switched out of each Cint hang on the
+       summing node, so the output's series load rises from 1.1 to 2.5 pF. The phase margin in sleep mode comes
+       to about 53 deg once the extraction's 4 deg are taken off, in the integrating loads and in the unity-gain
+       reset of calibration.
+     - serious
+     - fclk is clk/6 and 5 units are switched into each Cint in sleep mode (110 units), so the output's load
+       hardly changes.
+     - Rows opamp_gain_sleep, opamp_pm_sleep, reset_pm_a_sleep and reset_pm_b_sleep (extracted, every corner).
+   * - While rst_n is low the mode is the 250 Hz one, so a clock multiplexer passes clk straight to fclk, and the
+       reset test, which drives clk through X and Z, sees fclk unknown.
+     - serious
+     - fclk is gated low by a flop on the falling edge of clk that rst_n clears at once, and the multiplexer
+       changes only while the gate is closed.
+     - Row logic_reset; row logic_bench, which checks fclk in both halves of every period.
+   * - At half bias the first stage leaves a rail in 36 to 48 us against a 30.5 us reset period, which at
+       ss_cold leaves 224 to 233 mV after a test that railed, about 2 code steps at the next decision. The
+       open-loop gain after 16 periods falls to about 70%.
+     - minor
+     - Two reset periods a bit in sleep mode (calibration 232 to 233 periods). The search bench's op-amp slews
+       at the half-bias rate and its gain range widens to 210 to 700.
+     - Rows offset_a_sleep, offset_b_sleep, trim_residual_sleep_mismatch and recalibration_time_sleep; row
+       logic_bench.
+   * - rb_phases' enable flop assumes that en changes while its clock is high. With a free-running divider,
+       run can change while fclk is low or falling, and one alignment in six races the flop.
+     - minor
+     - The divider is held while run is low, so the first fclk edge comes with run, and the gate closes one clk
+       period after run falls.
+     - Row function_sleep, whose bench runs the first periods after run at every corner; the cycle test's
+       checks of fclk at every edge.
+   * - done falls two to three clk periods after a sleep edge, vout swings rail to rail during B's search, and
+       the 40 Hz output needs about 100 fclk periods after run before it is valid.
+     - minor
+     - mode is a pin of the IP beside done, and the datasheet gives the time to a valid output in each mode.
+     - The datasheet's table of modes.
+   * - No transistor run covered the return from sleep mode to the 250 Hz mode, and no offset at sleep bias ran
+       on mismatch samples.
+     - minor
+     - The sleep bench lowers sleep again at its end. The trim bench takes the mode, with a row on 8 samples.
+     - Rows recalibration_time_wake, offset_a_wake, offset_b_wake and trim_residual_sleep_mismatch.
+   * - Splitting each Cint changes the lines of rb_caps that the planted CQ fault's patch takes as context, so
+       the patch would no longer apply.
+     - minor
+     - The fault's patch is regenerated against the new rb_caps.
+     - The model fault (corner_freq).
+
 The noise analysis was read again, first on its own and then with a low-noise revision of the design, by working
 cases through the project's own benches on schematic copies. The cases below held for the analysis and the
-revision as they then stood. The review of the sleep mode, read in the same round, comes with that mode.
+revision as they then stood.
 
 .. list-table::
    :header-rows: 1

@@ -33,6 +33,16 @@ FILTER_COLUMNS = (
     ("filter", "run_excursion_mv", "Excursion mV", 2),
 )
 
+SLEEP_COLUMNS = (
+    ("sleep", "recal_sleep_periods", "Recal periods", 1),
+    ("sleep", "vos_a_sleep_signed_mv", "Vos A mV", 3),
+    ("sleep", "vos_b_sleep_signed_mv", "Vos B mV", 3),
+    ("sleep", "power_sleep_uw", "Power uW", 3),
+    ("sleep", "dc_gain_db", "DC gain dB", 4),
+    ("sleep", "step_error_pct", "Step error %", 3),
+    ("sleep", "recal_wake_periods", "Back periods", 1),
+)
+
 
 class RecordError(Exception):
     pass
@@ -97,6 +107,9 @@ def record_text(folder, corners, command):
               "phase margin of each op-amp in the unity-gain reset of its search, DNL and Step the trim DAC's, Gap the smallest phase gap, Ron the switch at vcm, Latch the decision time for 1 mV, and Vos0, "
               "Vos and Code the offset of op-amp A before and after its search and the code found (trim bench).",
               "", "## Filter", ""] + table(folder, corners, FILTER_COLUMNS, problems)
+    lines += ["", "## Sleep mode", ""] + table(folder, corners, SLEEP_COLUMNS, problems)
+    lines += ["", "The sleep bench's step error is against the 40 Hz Butterworth at clk/6, its offsets are read after "
+              "the search at sleep bias, and Back is the recalibration after sleep falls."]
     judged = Path(folder) / "spec" / "table.md"
     if not judged.is_file():
         problems.append(f"no {judged}")

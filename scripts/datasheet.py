@@ -12,11 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CLOCK_HZ = 32768.0
 
 # Where each bench's figures come from
 SOURCES = {
     "filter": "transistors: whole filter with co-simulated logic, op-amps extracted",
     "trim": "transistors: power-up and search of op-amp A, op-amps extracted",
+    "sleep": "transistors: whole filter through both mode changes with co-simulated logic, op-amps extracted",
     "opamp_ac": "extracted op-amp into its switched load",
     "opamp_reset": "extracted op-amp in its unity-gain reset",
     "model": "model",
@@ -40,7 +42,9 @@ PINS = (
     ("iref", "bias input", "100 nA into the chip from vdd"),
     ("clk", "digital input", "32.768 kHz, 50% duty"),
     ("rst_n", "digital input", "low resets; calibration starts when it rises"),
+    ("sleep", "digital input", "high selects the 40 Hz mode, low the 250 Hz mode; either edge starts a new calibration"),
     ("done", "digital output", "high once both op-amps are trimmed and the filter runs"),
+    ("mode", "digital output", "high while the IP is in, or calibrating for, the 40 Hz mode"),
 )
 
 
@@ -276,6 +280,31 @@ def need(figures, names, where):
     return [figures[name] for name in names]
 
 
+def modes_table(values):
+    """The two modes side by side, from the sign-off run at tt."""
+    def tt(name):
+        return values[name]["tt"]
+
+    valid_ms = [1e3 * 100 / CLOCK_HZ, 1e3 * 100 * 6 / CLOCK_HZ]
+    return [
+        "", "## Modes", "",
+        "| | 250 Hz mode (sleep low) | 40 Hz mode (sleep high) |", "|---|---|---|",
+        "| switching clock fclk | clk, 32.768 kHz | clk/6, 5.461 kHz |",
+        f"| -3 dB corner at tt (model) | {tt('corner_freq'):.1f} Hz | {tt('corner_freq_sleep'):.1f} Hz |",
+        f"| step error against the ideal Butterworth at tt | {tt('function'):.2f}% | {tt('function_sleep'):.2f}% |",
+        f"| analog power at tt | {tt('power'):.2f} uW | {tt('power_sleep'):.2f} uW |",
+        f"| clk periods to run, from the release of rst_n or from a sleep edge into the mode, at tt | "
+        f"{tt('calibration_time'):.1f} and {tt('recalibration_time_wake'):.1f} | "
+        f"{tt('recalibration_time_sleep'):.1f} |",
+        f"| wait after done rises before vout is used (100 fclk periods) | {valid_ms[0]:.1f} ms | "
+        f"{valid_ms[1]:.1f} ms |", "",
+        "Either edge of sleep is taken as a reset release: done falls two to three clk periods after the edge, mode "
+        "follows the new level, both op-amps are trimmed again at the new bias, and the filter restarts from zero "
+        "state when done rises. vout is no filter output from the sleep edge until then: it swings rail to rail "
+        "during op-amp B's search. The 40 Hz mode samples its input at 5.461 kHz, so the front end ahead of it must "
+        "attenuate near that frequency and its multiples.", ""]
+
+
 def document(rows, values, status, verdicts, figures, record, pending, made):
     """The datasheet's text."""
     power_uw = values["power"]["tt"]
@@ -299,7 +328,8 @@ def document(rows, values, status, verdicts, figures, record, pending, made):
         "           +- Cfb <-------------------------------- vout",
         " trim_a --> DAC A       trim_b --> DAC B       (inside each op-amp)",
         " v1, vout --> mux --> latch --> cmp --> rb_cal (SAR) --> trim, fb, cm, run, done",
-        " clk --> rb_phases --> ph1, ph2, ph1d, ph2d, clr --> switches",
+        " clk, sleep --> rb_cal --> fclk (clk or clk/6) --> rb_phases --> ph1, ph2, ph1d, ph2d, clr --> switches",
+        "                  +--> mode --> Cint banks (105 or 110 units), rb_bias (10 or 5 nA a unit)",
         " iref 100 nA --> rb_bias --> vbn --> both op-amps and DACs", "```", "",
         "## Pins", "", "| Pin | Direction | Range |", "|---|---|---|"]
     lines += [f"| {pin} | {direction} | {span} |" for pin, direction, span in PINS]
@@ -315,6 +345,7 @@ def document(rows, values, status, verdicts, figures, record, pending, made):
         "the figure comes from. Rows with samples take the worst of their fixed-seed mismatch samples at tt. "
         "Stretch rows are printed and gate nothing.", ""]
     lines += results_table(rows, values, status)
+    lines += modes_table(values)
     lines += ["", "## Open items", ""]
     if pending:
         lines += ["From signoff/pending, the list of items not met or not built, which CI prints:", ""]
@@ -327,7 +358,11 @@ def document(rows, values, status, verdicts, figures, record, pending, made):
         f"| analog, after calibration | {power_uw:.3f} uW | transistors, row power |",
         f"| logic, clock only (after calibration) | {logic_idle_nw / 1000:.3f} uW | routed logic, OpenSTA at "
         "tt_025C_1v80 with every input still |",
-        f"| total | {power_uw + logic_idle_nw / 1000:.3f} uW | limit 4 uW |", "",
+        f"| total | {power_uw + logic_idle_nw / 1000:.3f} uW | limit 4 uW |",
+        f"| analog in sleep mode, after calibration | {values['power_sleep']['tt']:.3f} uW | transistors, row "
+        "power_sleep (limit 2 uW) |",
+        f"| total in sleep mode | {values['power_sleep']['tt'] + logic_idle_nw / 1000:.3f} uW | the logic's "
+        "clock-only figure of the 250 Hz mode |", "",
         f"With OpenSTA's default activity the logic takes {logic_nw:.1f} nW. It has {cells:.0f} cells on "
         f"{area:.0f} um2, and the clock tree and the flops' clock pins take nearly all of its power.", "",
         "## Step response", "",
@@ -369,8 +404,10 @@ def main(argv=None):
         for name in ("corner_freq", "model_agreement", "attenuation_1k"):
             if not set(CORNERS) <= set(values.get(name, {})):
                 raise DatasheetError(f"the run has no {name} at every corner")
-        if "tt" not in values.get("power", {}):
-            raise DatasheetError("the run has no power at tt")
+        for name in ("power", "power_sleep", "corner_freq_sleep", "function", "function_sleep", "calibration_time",
+                     "recalibration_time_sleep", "recalibration_time_wake"):
+            if "tt" not in values.get(name, {}):
+                raise DatasheetError(f"the run has no {name} at tt")
         figures = {"flow": command_figures(run / "redbiquad" / "spec" / "flow" / "tt" / "command.log"),
                    "area": need(opamp_figures, ["rb_opamp.area_um2"], "the rb_opamp report")[0]}
         record = record_figures(ROOT / "doc" / "records" / "mismatch.md")

@@ -133,3 +133,15 @@ def test_garbled_or_missing_pending_fails(tmp_path, text):
         datasheet.read_pending(tmp_path / "pending")
     with pytest.raises(datasheet.DatasheetError, match="no open-items list"):
         datasheet.read_pending(tmp_path / "absent")
+
+
+def test_modes_table_puts_each_mode_in_its_column():
+    names = {"corner_freq": 250.7, "corner_freq_sleep": 39.9, "function": 1.41, "function_sleep": 1.17,
+             "power": 3.41, "power_sleep": 1.79, "calibration_time": 220.3, "recalibration_time_wake": 220.4,
+             "recalibration_time_sleep": 232.4}
+    lines = datasheet.modes_table({name: {"tt": value} for name, value in names.items()})
+    rows = {line.split(" | ")[0].strip("| "): line.split(" | ")[1:] for line in lines if line.startswith("| ")}
+    assert rows["-3 dB corner at tt (model)"] == ["250.7 Hz", "39.9 Hz |"]
+    assert rows["analog power at tt"] == ["3.41 uW", "1.79 uW |"]
+    assert rows["wait after done rises before vout is used (100 fclk periods)"] == ["3.1 ms", "18.3 ms |"]
+    assert rows[next(key for key in rows if key.startswith("clk periods"))] == ["220.3 and 220.4", "232.4 |"]
