@@ -41,7 +41,7 @@ take B's wideband noise of that phase straight to its sample (section Noise).
      - B in phase 1
      - non-inverting coupling
    * - CintA, CintB
-     - 105 each
+     - 105 each, and 5 more each in sleep mode
      -
      -
      - integrating
@@ -123,7 +123,8 @@ close to a clock edge cannot start part of the logic one edge before the rest. C
 rising edge after the release starts as period 0, the synchroniser holds the logic in reset through periods 0 and
 1, op-amp A takes periods 2 to 110, B takes 111 to 219, and run rises with done at the start of period 220. From the
 release itself that is 220 to 221 periods, depending on where in a period rst_n rises. The filter bench releases
-rst_n a quarter period before a rising edge and reads 220.25 (row ``calibration_time``, at most 256).
+rst_n a quarter period before a rising edge and reads 220.25 (row ``calibration_time``, at most 256). In sleep
+mode each bit has a second reset period (section Sleep mode).
 
 The trim bench runs the power-up and the search of op-amp A alone, through the whole filter with the co-simulated
 logic. It takes its windows from the logic's own edges rather than from fixed times: the first rise of cm_a ends
@@ -132,8 +133,9 @@ period, where the residual and the code are read. The run stops once sel_b rises
 the windows and the run's length with it, and a run takes about 20 s. Rows ``trim_residual`` (every corner) and
 ``trim_residual_mismatch`` (8 samples at tt) hold the residual to the specification's 0.6 mV. ``make mismatch``
 runs the bench over 100 samples at tt and writes the mismatch record with the histogram of codes. On this revision
-the worst residual there is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and no code sits
-at 0 or 63.
+the worst residual there is 0.183 mV, the offset before trim is -0.62 mV mean and 1.25 mV sigma, and no code sits
+at 0 or 63. The switched banks of the sleep mode added devices with mismatch of their own, so every seed now draws
+a different sample than before them (a worst of 0.187 mV, -0.80 mV mean and 1.48 mV sigma).
 
 Both benches kept their readings when the synchroniser went in, because they place their windows from the logic's
 own edges. At tt the trim bench reads code 29, a residual of 0.134 mV and -0.634 mV before trim, and the filter
@@ -283,8 +285,9 @@ but neither slewing nor offset. The -3 dB corner is where the response falls to 
        patched rb_caps moves the model
    * - Cp, each summing node
      - the op-amp's input capacitance that opamp_ac reads at its pin, with the 5 fF wire load that rb_biquad puts
-       on the summing node, over one unit cell (the Cin bank that opamp_ac measures, over its 5 units); the bench
-       prints it as summing_node_a_units and summing_node_b_units (1.51 at tt)
+       on the summing node, over one unit cell (the Cin bank that opamp_ac measures, over its 5 units), and in the
+       250 Hz mode the 5 switched units that hang from the summing node to vcm; the bench prints it as
+       summing_node_a_units and summing_node_b_units (6.51 at tt)
    * - A and GB of each op-amp
      - opamp_ac at the preset code: loop gain at 0.01 Hz and its unity crossing, into the switched load of each
        integrator
@@ -298,6 +301,24 @@ but neither slewing nor offset. The -3 dB corner is where the response falls to 
        of its step, the longer of both directions
    * - preset code
      - 29 for both op-amps, the code that the search finds at tt, at every corner
+
+The same charge balances cover the sleep mode. Only three things change with the mode: the clock of the phase
+generator, the integrating capacitors and the capacitance on each summing node. The model reads the two switched
+banks of rb_caps (xcia_sleep and xcib_sleep) as cint_a_sleep and cint_b_sleep. In sleep mode each bank is in
+feedback beside its integrating capacitor, so CintA and CintB are 110 units. In the 250 Hz mode each bank hangs
+from its summing node to vcm, so the model adds its 5 units to Cp of that op-amp. Each phase still gives the
+op-amp half a period less 100 ns, which is 15.16 us on clk and 91.45 us on fclk in sleep mode. The model bench runs
+opamp_ac a second time with the deck's line ``.param sleep=0`` changed to ``.param sleep=1`` at the same preset
+code, builds both op-amps from it, and prints the sleep corner (f3db_sleep_hz, row ``corner_freq_sleep``) with the
+op-amp figures it used (gain_a_sleep_db, gb_a_sleep_khz, summing_node_a_sleep_units and the same for B). Slew and
+offset do not enter the corner, so the sleep mode has no step run. The comparison with the transistors stays in
+the 250 Hz mode.
+
+With ideal op-amps the sleep mode gives a corner of 39.90 Hz and 24.5 dB of attenuation at 160 Hz, which stands to
+40 Hz as 1 kHz stands to 250 Hz. Against the bilinear 40 Hz Butterworth at 5461.33 Hz, with one period of latency,
+the ideal loop differs by 1.17% of a step at most, which is the floor of row ``function_sleep``, as 1.42% is that of
+``function``. In the 250 Hz mode the 5 switched units on each summing node take 0.115 Hz off the corner at an
+op-amp gain of 100, and less than 0.001 Hz at the drawn op-amp's 83.5 dB.
 
 The model bench (``model``, scripts/model_bench.py) is one command bench that runs these block runs at the
 corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and then the whole filter at the preset code
@@ -499,19 +520,20 @@ into each op-amp's inverting input at that loop's unity-gain frequency, puts the
 copy, and runs the loops again. The drawn op-amp reads 146 fF at tt, flat within 1% from 1 kHz to 1 MHz, so a
 change of the input pair moves the copy with it. The bench prints gain and phase margin of each loop under its own
 name (a, b and b_hold), and the rows take the worst. A is the worst, because CQ and C3 hang on v1 in phase 2, and
-B holding comes next, about 0.4 deg above it.
+B holding comes next, within 0.05 deg of it.
 
 The bench opamp_reset closes each op-amp as it stands in the reset period of its own search: fb closed, cm open,
 the phases stopped with every sampling capacitor held at vcm by its clear switches, the integrating capacitor
 shorted by fb, the latch mux on the op-amp's output and, for B, the next stage behind its open switch. The loop is
 broken and the input capacitance read as in opamp_ac, and the loop gain is taken from the signal that reaches
-the summing-node copy through the fb switch. On the drawn core it reads 71.9, 74.0 and 69.9 deg for A (tt,
-ss_cold, ff_hot), B within 0.03 deg of A, which rows reset_pm_a and reset_pm_b hold to 55 deg. The reset loop is
-lighter than the integrating ones because the other capacitors sit on vcm behind open switches.
+the summing-node copy through the fb switch. Rows reset_pm_a and reset_pm_b hold it to 55 deg (section Sleep mode
+gives the figures of both modes). The reset loop keeps more margin than the integrating ones because the other
+capacitors sit on vcm behind open switches.
 
-The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 66.8, 69.0 and 65.2 deg on the
-schematic to 62.8, 65.3 and 60.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
-83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``).
+The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 64.6, 66.8 and 63.1 deg on the
+schematic to 60.7, 63.2 and 58.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
+83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``). Before the switched banks of
+the sleep mode went on the summing nodes the extraction read 62.8, 65.3 and 60.9 deg.
 
 Extraction
 ----------
@@ -537,17 +559,20 @@ Crossings
 ---------
 
 Each block's shortest bench and the filter run outside CI at the crossings of the specification's ranges (``make
-crossings``, about 19 minutes on 8 cores): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at
+crossings``): slow and cold at 1.98 V, slow and hot at 1.62 V, fast and hot at
 1.62 V and fast and cold at 1.98 V (each with low and with high passives), slow transistors with low passives and
-fast ones with high passives, and both skewed processes at both ends. The benches are opamp_ac, opamp_reset, dac, tgate,
-phases, latch, trim and filter. The first pass, on the schematic, found the phases dead at ss and ff, 1.62 V,
+fast ones with high passives, and both skewed processes at both ends. The benches are opamp_ac, opamp_reset,
+dac, tgate, phases, latch, trim, filter and sleep. The first pass, on the schematic, found the phases dead at ss and ff, 1.62 V,
 70 C, and rb_phases was mended (Design failures, section Switches and phases). Row ``phases_hot_low_supply`` now
 holds that case in CI.
 
-The crossings record holds every figure of the last pass, on this revision with the drawn op-amp as its folded
-extraction. Every row is met at every crossing. The lowest phase margin is 59.9 deg with slow transistors and low
-passives, where the unity-gain reset keeps 68.2 deg, the lowest open-loop gain 80.5 dB at sf, 1.62 V, 0 C, and the
-step error stays between 1.41% and 1.44%.
+The crossings record holds every figure of the last pass, on the revision with the sleep mode and with the drawn
+op-amp as its folded extraction. The sleep bench and the sleep mode's op-amp rows run there too (``make
+crossings``, about 35 minutes on 8 cores). Every row is met at every crossing. The lowest phase margin is 57.9 deg
+with slow transistors and low passives, where the unity-gain reset keeps 64.4 deg, and 57.4 and 66.0 deg at the
+same crossing in sleep mode. The lowest open-loop gain is 80.5 dB at sf, 1.62 V, 0 C (80.8 dB in sleep mode). The
+step error stays between 1.41% and 1.45% in the 250 Hz mode and between 1.15% and 1.20% in sleep mode. The power
+in sleep mode, which the specification holds at typical only, reaches 1.99 uW at 1.98 V, against 1.79 uW at tt.
 
 Sleep mode
 ----------

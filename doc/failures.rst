@@ -242,6 +242,39 @@ KLayout settings written to /.klayout in a run with HOME empty
    that was the root of the file system. The script gives the flow's tools a home folder and a Qt run-time
    folder of their own inside the run folder.
 
+Sleep mode
+----------
+
+Marked nets tied to a constant in synthesis
+   The first sleep logic marked the nets of fclk's gate with ``(* keep *)``. The flow's synthesis dropped the
+   attribute and tied those nets to a constant without an error. The attribute is gone, and the gate is the kit's
+   integrated clock gate cell, instantiated under SYNTHESIS.
+
+No clock gating check on fclk's gate
+   With a plain AND gate between clk and fclk OpenSTA inferred no clock gating check, because the gate's output
+   leaves the block without reaching a flop, so nothing bounded the skew between clk at the gate flop and at the
+   gate. The kit's clock gate cell brings its own setup and hold arcs against clk.
+
+mode known in the reset test with sleep unknown
+   After a release with sleep at X, Icarus kept mode at a known level, because an if whose condition is unknown
+   takes its else branch in simulation, so the reset test could not show an unknown mode. The reset test now makes
+   a release of its own with sleep unknown and one in sleep mode with fclk high, and counts mode and fclk with the
+   other outputs.
+
+A repeated bank in rb_caps overwrote the first
+   The model's reading of rb_caps checked for a repeated bank by the instance name, which it had already turned
+   into the capacitor's name, so the check never fired and a second xcia line silently replaced the first. It now
+   checks the capacitor's name, and a case with a repeated bank must fail.
+
+Step measurement test passing with either output edge
+   The test that the output is taken at the end of phase 2 put a constant 300 mV on vout in phase 1, which the
+   reference level before the step cancelled, so it passed with either edge. The synthetic waveform now puts the
+   offset on every other period, and the wrong edge reads 75%.
+
+Logic bench resolving relative RTL paths in its run folder
+   scripts/logic_bench.py took a relative ``--rtl`` path against the run folder and failed to find the file. It
+   now resolves the path before it changes folder.
+
 Output noise (stretch row)
 --------------------------
 

@@ -3,7 +3,9 @@
 redbiquad is a self-calibrating switched-capacitor low-pass filter for the ECG front end of a wearable patch chip
 on SKY130. It is a second-order Butterworth biquad with a 250 Hz corner at a 32.768 kHz clock. At power-up a
 successive-approximation search trims the input offset of both op-amps through a 6-bit current DAC in each first
-stage, and then the filter runs on a few microwatts with its comparator and logic idle.
+stage, and then the filter runs on a few microwatts with its comparator and logic idle. A level input, sleep,
+selects a 40 Hz corner for sleep monitoring: the phases run at clk/6, five units join each integrating capacitor,
+the bias halves, and both op-amps are trimmed again at the new bias.
 
 ```
  vin --> Cin --+                 +-- C3 --+
@@ -13,7 +15,8 @@ stage, and then the filter runs on a few microwatts with its comparator and logi
            +- Cfb <-------------------------------- vout
  trim_a --> DAC A       trim_b --> DAC B       (inside each op-amp)
  v1, vout --> mux --> latch --> cmp --> rb_cal (SAR) --> trim, fb, cm, run
- clk --> rb_phases --> ph1, ph2, ph1d, ph2d, clr --> switches
+ clk, sleep --> rb_cal --> fclk (clk or clk/6) --> rb_phases --> ph1, ph2, ph1d, ph2d, clr --> switches
+                  +--> mode --> Cint banks (105 or 110 units), rb_bias (10 or 5 nA a unit)
  iref 100 nA --> rb_bias --> vbn --> both op-amps and DACs
 ```
 
@@ -77,10 +80,10 @@ tt, with only its clock running after calibration, is about 0.1 uW from the flow
 whole IP to 3.52 uW.
 
 Two longer runs outside CI back these figures. Over 100 mismatch samples at tt (`make mismatch`) the worst residual
-of op-amp A after its search is 0.187 mV, the offset before trim is -0.80 mV mean and 1.48 mV sigma, and the codes
+of op-amp A after its search is 0.183 mV, the offset before trim is -0.62 mV mean and 1.25 mV sigma, and the codes
 run from 18 to 39, none at either end of the range. At twelve crossings of the ranges (`make crossings`) every row
-is met, with a lowest phase margin of 59.9 deg at ss, 1.62 V, 0 C with low passives (68.2 deg in the unity-gain
-reset) and step errors of 1.41% to 1.44%. Both records are in doc/records/, with the numerics record of the filter deck.
+is met in both modes, with a lowest phase margin of 57.9 deg at ss, 1.62 V, 0 C with low passives (64.4 deg in the
+unity-gain reset) and step errors of 1.41% to 1.45% in the 250 Hz mode and 1.15% to 1.20% in sleep mode. Both records are in doc/records/, with the numerics record of the filter deck.
 
 ![Step response at tt](doc/step_tt.png)
 
@@ -99,7 +102,7 @@ and 4 for the tail. `make sizing` prints that procedure next to the operating po
 device. At tt it reads gm1 = 1.30 uS against 1.33 uS by hand, gm6/gm1 = 10.2 with M6 at 755 nA and 17.5/V, and a
 DC gain of 85.3 dB from the small-signal parameters. Carrying the procedure into weak inversion, with the n that
 each device type really shows, is what sets this design apart: the op-amp takes 882 nA with its DAC and still keeps
-62 deg of phase margin at ff_hot on the schematic and 58 deg on its extracted layout.
+63 deg of phase margin at ff_hot on the schematic and 59 deg on its extracted layout, in both modes.
 
 ## Layout
 
@@ -131,11 +134,13 @@ preset trim codes against it, about 2.5 minutes), prints its figures and plots t
 build/model/. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
 ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot, and
 `make datasheet` writes doc/datasheet.md with its step and frequency-response plots from the last `signoff run`
-and the records.
+and the records. The sleep mode has a bench of its own, which runs the filter through both mode changes (`signoff
+sim signoff/redbiquad.toml sleep --corner tt`, about 9 minutes), and the op-amp benches and the trim bench take
+the parameter sleep (`--at sleep=1`).
 
 Two longer runs write records to doc/records/. `make crossings` runs each block's shortest bench and the filter at
-the crossings of the specification's ranges (about 19 minutes on 8 cores), and `make mismatch` runs the trim bench
-over 100 mismatch samples at tt (about 5 minutes on 8 cores). The numerics record compares the filter deck with
+the crossings of the specification's ranges (about 35 minutes on 8 cores), and `make mismatch` runs the trim bench
+over 100 mismatch samples at tt (about 9 minutes on 8 cores). The numerics record compares the filter deck with
 its strict reference.
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit

@@ -5,9 +5,9 @@ Made by `make mismatch` (signoff sim of the trim bench at tt, 1.8 V, 27 C, then 
 | Figure | Value |
 |---|---|
 | samples run | 100 of 100 |
-| worst residual after trim | 0.187 mV (sample 45), limit 0.6 mV |
-| offset before trim, mean | -0.803 mV |
-| offset before trim, sigma | 1.484 mV |
+| worst residual after trim | 0.183 mV (sample 73), limit 0.6 mV |
+| offset before trim, mean | -0.623 mV |
+| offset before trim, sigma | 1.249 mV |
 | codes at 0 or 63 | 0 |
 
 ## Codes
@@ -15,27 +15,26 @@ Made by `make mismatch` (signoff sim of the trim bench at tt, 1.8 V, 27 C, then 
 | Code | Samples |
 |---|---|
 | 18 | 1 |
-| 19 | 2 |
-| 20 | 2 |
-| 21 | 6 |
-| 22 | 5 |
-| 23 | 6 |
-| 24 | 2 |
-| 25 | 4 |
+| 20 | 1 |
+| 21 | 2 |
+| 22 | 2 |
+| 23 | 4 |
+| 24 | 5 |
+| 25 | 5 |
 | 26 | 8 |
 | 27 | 5 |
-| 28 | 6 |
-| 29 | 8 |
-| 30 | 4 |
-| 31 | 9 |
-| 32 | 7 |
-| 33 | 5 |
-| 34 | 2 |
-| 35 | 3 |
-| 36 | 4 |
-| 37 | 7 |
-| 38 | 2 |
-| 39 | 2 |
+| 28 | 8 |
+| 29 | 9 |
+| 30 | 9 |
+| 31 | 8 |
+| 32 | 5 |
+| 33 | 8 |
+| 34 | 6 |
+| 35 | 4 |
+| 36 | 3 |
+| 37 | 3 |
+| 38 | 1 |
+| 39 | 3 |
 
 ## Failing samples
 
