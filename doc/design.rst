@@ -341,7 +341,7 @@ folded extraction, and plots the response to build/model/.
 
 The figures below come from ``signoff sim signoff/redbiquad.toml model --corner C --samples 0`` on this revision,
 with the op-amps as their folded extraction and the other blocks as schematics. The run times are those of the
-same bench in the CI run of commit ddd6e94, where it shared the 8 cores with the other benches.
+same bench in a CI run of the sleep-mode revision, where it shared the 8 cores with the other benches.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -359,33 +359,37 @@ same bench in the CI run of commit ddd6e94, where it shared the 8 cores with the
      - 24.44
      - 24.44
    * - step_error_pct, model against transistors (limit 1)
-     - 0.092
-     - 0.048
-     - 0.206
+     - 0.095
+     - 0.049
+     - 0.209
    * - gain_a_db, gb_a_khz (opamp_ac, code 29)
-     - 83.47, 176.0
-     - 82.23, 168.5
-     - 83.71, 177.9
-   * - summing_node_a_units (opamp_ac, code 29)
-     - 1.51
-     - 1.35
-     - 1.70
+     - 83.47, 174.3
+     - 82.23, 166.9
+     - 83.71, 176.2
+   * - summing_node_a_units (opamp_ac, code 29, with the 5 switched units)
+     - 6.51
+     - 6.35
+     - 6.70
+   * - f3db_sleep_hz, model in sleep mode (limit 38.4 to 41.6)
+     - 39.89
+     - 39.89
+     - 39.89
    * - offset_a_signed_mv, the same for B
      - 0.132
      - 0.011
      - 0.235
    * - slew_rise_v_per_us, slew_fall_v_per_us
-     - 0.088, 0.106
-     - 0.079, 0.094
-     - 0.099, 0.120
+     - 0.088, 0.102
+     - 0.078, 0.091
+     - 0.098, 0.115
    * - settle_time_us, to 0.1%
-     - 5.9
      - 6.2
-     - 7.0
-   * - bench run time on one thread (of which the filter)
-     - 171 s (164 s)
-     - 166 s (159 s)
-     - 204 s (194 s)
+     - 6.4
+     - 7.5
+   * - bench run time on one thread
+     - 201 s
+     - 185 s
+     - 265 s
 
 The corner and the attenuation hardly move between corners, because they are set by unit counts. Finite gain takes
 0.04 Hz off the ideal corner, and settling after more than 14 time constants a phase takes nothing measurable.
@@ -795,13 +799,13 @@ sample that the next stage takes at the end of phase 2. The terms are:
    * - sampled A, sampled B
      - output noise above half the clock, referred to the summing node, sampled once in each phase and folded
        into 0 to 16.4 kHz as white noise
-     - 70.8, 41.9
+     - 65.8, 37.2
    * - kT/C
      - 2kT C a period for each switched capacitor (Cin, Cfb and CQ into A, C3 into B)
      - 35.4
    * - sum
      - root sum of squares
-     - 107.9
+     - 102.9
 
 A slow error e on a summing node is the same in both phases and enters its integrator as k e[n] - e[n-1], where k
 is one plus the switched capacitance over Cint, because the integrating capacitor holds its charge through the
@@ -817,11 +821,13 @@ its integrating phase 1 and e2 at the end of its holding phase 2. Charge on Cint
 at the end of phase 2, so B's integrating error enters with the small weight k_B - 1 = C3/CintB and its holding
 error as a difference. Read at the end of phase 1 instead, the sample would be this one plus e1[n] - e2[n], white
 and at full size, which is why the next stage samples in phase 2 (section Filter). The estimate takes e1 and e2
-from B's .noise in each configuration (213 and 195 uV rms on the summing node at tt), and A's integrating error
-from its own (177 uV rms).
+from B's .noise in each configuration (188 and 179 uV rms on the summing node at tt), and A's integrating error
+from its own (165 uV rms).
 
-The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 103.3 uV
-at ss_cold and 118.5 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. kT/C alone
+The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 97.9 uV
+at ss_cold and 113.4 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. The switched
+banks of the sleep mode took it from 107.9 uV at tt, because they lower each feedback factor and with it the band
+over which the wideband noise is sampled. kT/C alone
 gives 35 uV, as the plan foresaw, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
 at tt, nearly all flicker noise, and the loop passes it to the output like an offset, three and a half times over
 for A. Their wideband noise folds into the band with the same gains. The poly resistor Rz makes its thermal noise

@@ -34,50 +34,61 @@ responses.
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | offset_a, offset_b, residual offsets (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
-| offset_a_mismatch, offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152, 0.141 | | | transistors |
+| offset_a_mismatch, offset_b_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.162, 0.098 | | | transistors |
 | calibration_time (periods) | at most 256 | 220.25 | 220.25 | 220.25 | transistors |
 | power (uW) | at most 4, tt only | 3.41 | | | transistors |
-| dc_gain (dB) | -0.25 to 0.25 | -0.006 | -0.007 | -0.004 | transistors |
+| dc_gain (dB) | -0.25 to 0.25 | -0.006 | -0.006 | -0.003 | transistors |
 | function_tt and function, step error (% of the step) | at most 3 | 1.41 | 1.42 | 1.43 | transistors |
 | opamp_gain, worst of three loops (dB) | at least 66 | 83.5 | 82.3 | 83.8 | extracted |
-| opamp_pm, worst of three loops (deg) | at least 55 | 62.8 | 65.3 | 60.9 | extracted |
+| opamp_pm, worst of three loops (deg) | at least 55 | 60.7 | 63.2 | 58.9 | extracted |
 | corner_freq (Hz) | 240 to 260 | 250.74 | 250.73 | 250.74 | model |
-| model_agreement (% of the step) | at most 1 | 0.092 | 0.048 | 0.206 | model and transistors |
+| model_agreement (% of the step) | at most 1 | 0.095 | 0.049 | 0.209 | model and transistors |
 | attenuation_1k, stretch (dB) | at least 22 | 24.44 | 24.44 | 24.44 | model |
-| output_noise, stretch (uV) | at most 25 | 107.9 | 103.3 | 118.5 | estimate |
+| output_noise, stretch (uV) | at most 25 | 102.9 | 97.9 | 113.4 | estimate |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL |
-| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 97.8, 99.3 | | | routed logic |
-| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.48, 0.21 | | | routed logic |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 97.2, 99.0 | | | routed logic |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.44, 0.21 | | | routed logic |
 | flow_route (violations) | 0 | 0 | | | routed logic |
 | dac_dnl (LSB) | at most 0.5 | 0.042 | 0.033 | 0.052 | schematic |
 | phases_nonoverlap (ns) | at least 10 | 32.1 | 41.1 | 26.8 | schematic |
 | phases_hot_low_supply, at 1.62 V and 70 C (ns) | at least 10 | 36.3 | 42.7 | 31.6 | schematic |
 | switch_ron (kOhm) | at most 100 | 14.4 | 61.5 | 8.9 | schematic |
 | trim_residual, op-amp A after its search alone (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
-| trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.152 | | | transistors |
-| reset_pm_a, reset_pm_b, unity-gain reset of calibration (deg) | at least 55 | 71.9 | 74.0 | 69.9 | extracted |
+| trim_residual_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.162 | | | transistors |
+| reset_pm_a, reset_pm_b, unity-gain reset of calibration (deg) | at least 55 | 68.3 | 70.0 | 66.6 | extracted |
 | latch_decision, 1 mV input (ns) | at most 100 | 9.0 | 12.8 | 7.5 | schematic |
-| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.21 | 0.88 | transistors |
+| run_excursion, first 100 periods after calibration (mV) | at most 5 | 0.67 | 0.16 | 0.88 | transistors |
+| corner_freq_sleep, sleep mode (Hz) | 38.4 to 41.6 | 39.89 | 39.89 | 39.89 | model |
+| function_sleep, against 40 Hz at clk/6 (% of the step) | at most 3 | 1.17 | 1.16 | 1.20 | transistors |
+| dc_gain_sleep (dB) | -0.25 to 0.25 | -0.006 | -0.008 | -0.002 | transistors |
+| offset_a_sleep, offset_b_sleep, at sleep bias (mV) | at most 0.6 | 0.134 | 0.014 | 0.109 | transistors |
+| offset_a_wake, offset_b_wake, after the return (mV) | at most 0.6 | 0.134 | 0.013 | 0.119 | transistors |
+| recalibration_time_sleep, recalibration_time_wake (periods) | at most 256 | 232.4, 220.4 | 232.4, 220.4 | 232.4, 220.4 | transistors |
+| power_sleep (uW) | at most 2, tt only | 1.79 | | | transistors |
+| trim_residual_sleep_mismatch, worst of 8 samples at tt (mV) | at most 0.6 | 0.173 | | | transistors |
+| opamp_gain_sleep (dB) | at least 66 | 83.2 | 82.2 | 83.6 | extracted |
+| opamp_pm_sleep (deg) | at least 55 | 60.2 | 62.0 | 59.3 | extracted |
+| reset_pm_a_sleep, reset_pm_b_sleep (deg) | at least 55 | 69.4 | 70.9 | 68.3 | extracted |
 
-The limits are the specification's, except the last nine rows, which are the project's own. Every row is met
+The limits are the specification's, except the last twenty rows, which are the project's own (the sleep mode's rows take the specification's limits for the same figures). Every row is met
 except the stretch row output_noise, which gates nothing and which the noise estimate misses by four times: the
 op-amps' flicker noise and their sampled wideband noise reach the output with the integrators' offset gains (3.4
 and 1.4), on top of 35 uV of kT/C (design notes, section Noise). Four attempts on schematic copies are recorded
 in the design failures. The fourth, which rescales the capacitor array, enlarges the input pair 25 times and runs
 at Cc of 8 pF, reads 24.3 uV at tt and 27.1 uV at ff_hot, but its op-amp has no phase margin in the unity-gain
 reset that calibration uses and its model misses the model row, so it is not in the design (noise trial record).
-Those runs show the row out of reach within this architecture. signoff/pending lists it with its figure, and the
-40 Hz sleep mode of a later release, which is not built yet. The four planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
+Those runs show the row out of reach within this architecture, and signoff/pending lists it with its figure. The
+four planted faults (a slip in rb_phases, CQ of 7 units drawn as 5, latch_clk a period early, and a crossed wire in the
 drawn core) are each caught.
 
 The drawn core itself passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Op-amp A is the worst of
-opamp_ac's three loops (A integrating, B integrating, B holding while the next stage samples), by 0.4 deg of phase
-margin, because its load in phase 2 carries CQ and C3. Before trim
+opamp_ac's three loops (A integrating, B integrating, B holding while the next stage samples), with B holding
+within 0.05 deg of it, because A's load in phase 2 carries CQ and C3. Before trim
 the offsets are -0.63 mV (A) and -0.76 mV (B) at tt, and the search ends on code 29 for both. The op-amp's
-unity-gain frequency into its switched load is 177 kHz at tt, and one trim step is 0.30 mV at tt, 0.26 mV at
-ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the codes run from 21 to 35. The logic's own power at
-tt, with only its clock running after calibration, is about 0.1 uW from the flow's routed block, which brings the
-whole IP to 3.52 uW.
+unity-gain frequency into its switched load is 176 kHz at tt (92 kHz in sleep mode), and one trim step is 0.30 mV at tt, 0.26 mV at
+ss_cold and 0.36 mV at ff_hot. Over the 8 mismatch samples the codes run from 21 to 44. The logic's own power at
+tt, with only its clock running after calibration, is about 0.13 uW from the flow's routed block, which brings the
+whole IP to 3.54 uW, and to 1.92 uW in sleep mode.
 
 Two longer runs outside CI back these figures. Over 100 mismatch samples at tt (`make mismatch`) the worst residual
 of op-amp A after its search is 0.183 mV, the offset before trim is -0.62 mV mean and 1.25 mV sigma, and the codes
