@@ -307,12 +307,12 @@ generator, the integrating capacitors and the capacitance on each summing node. 
 banks of rb_caps (xcia_sleep and xcib_sleep) as cint_a_sleep and cint_b_sleep. In sleep mode each bank is in
 feedback beside its integrating capacitor, so CintA and CintB are 110 units. In the 250 Hz mode each bank hangs
 from its summing node to vcm, so the model adds its 5 units to Cp of that op-amp. Each phase still gives the
-op-amp half a period less 100 ns, which is 15.16 us on clk and 91.45 us on fclk in sleep mode. The model bench runs
-opamp_ac a second time with the deck's line ``.param sleep=0`` changed to ``.param sleep=1`` at the same preset
-code, builds both op-amps from it, and prints the sleep corner (f3db_sleep_hz, row ``corner_freq_sleep``) with the
-op-amp figures it used (gain_a_sleep_db, gb_a_sleep_khz, summing_node_a_sleep_units and the same for B). Slew and
-offset do not enter the corner, so the sleep mode has no step run. The comparison with the transistors stays in
-the 250 Hz mode.
+op-amp half a period less 100 ns, which is 15.16 us on clk and 91.45 us on fclk in sleep mode. A second command
+bench, model_sleep (scripts/model_bench.py --sleep), runs opamp_ac with the deck's line ``.param sleep=0`` changed
+to ``.param sleep=1`` at the same preset code, builds both op-amps from it, and prints the sleep corner
+(f3db_sleep_hz, row ``corner_freq_sleep``) with the op-amp figures it used (gain_a_sleep_db, gb_a_sleep_khz,
+summing_node_a_sleep_units and the same for B). Slew and offset do not enter the corner, so the sleep mode has no
+step run, and the comparison with the transistors stays in the 250 Hz mode. ``make model`` runs both benches.
 
 With ideal op-amps the sleep mode gives a corner of 39.90 Hz and 24.5 dB of attenuation at 160 Hz, which stands to
 40 Hz as 1 kHz stands to 250 Hz. Against the bilinear 40 Hz Butterworth at 5461.33 Hz, with one period of latency,
@@ -370,7 +370,7 @@ same bench in a CI run of the sleep-mode revision, where it shared the 8 cores w
      - 6.51
      - 6.35
      - 6.70
-   * - f3db_sleep_hz, model in sleep mode (limit 38.4 to 41.6)
+   * - f3db_sleep_hz, bench model_sleep (limit 38.4 to 41.6)
      - 39.89
      - 39.89
      - 39.89
@@ -401,8 +401,10 @@ input samples and both offsets halved, the model agrees to 0.06%. We take it to 
 and reset switches leave each period, which the model does not carry, but this has not been simulated on its own.
 
 The planted fault tests/faults/caps_cq_five_units.patch draws CQ as 5 units. Applied to a copy and run at tt, the
-model bench reads cq_units = 5 and gives 313.89 Hz, so row ``corner_freq`` fails, while the model still agrees
-with the transistors to 0.11% because both read the patched rb_caps.
+bench model_sleep reads cq_units = 5 and gives 49.95 Hz, so row ``corner_freq_sleep`` fails, and the model bench
+gives 313.89 Hz against row ``corner_freq``, while the model still agrees with the transistors to 0.11% because
+both read the patched rb_caps. The fault is aimed at the sleep corner because its bench runs in seconds, while the
+model bench's transistor run takes minutes at every corner.
 
 Wire loads
 ----------

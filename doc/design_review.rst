@@ -96,9 +96,11 @@ simulation of the first landing.
        cores each, so a fault that reruns the model's transistor run takes two more rounds.
      - serious
      - Faults are aimed at short benches: the circuit fault in rb_phases at the phases bench, the layout fault
-       at LVS of the drawn core, the model fault (CQ of 7 units drawn as 5) at corner_freq of the model bench,
-       whose transistor run covers only the 219 periods that its row needs, and the logic fault (latch_clk a
-       period early) at the logic bench, which runs in seconds.
+       at LVS of the drawn core, the model fault (CQ of 7 units drawn as 5) at the model's corner, and the logic
+       fault (latch_clk a period early) at the logic bench, which runs in seconds. The model bench's transistor
+       run covers only the 219 periods that its row needs. Since the sleep mode the model fault is aimed at
+       corner_freq_sleep of bench model_sleep, one loop-gain run and the model, which took the sleep bench's
+       runs off the end of CI.
      - Whole CI time on 8 cores, measured at each landing.
    * - The trim bench places its windows at fixed times after the release of rst_n, which a two-flop
        synchroniser would move by one period.
@@ -117,7 +119,7 @@ simulation of the first landing.
        only breaks the common centroid passes every check.
      - minor
      - The model fault is a slip in rb_caps. The layout fault is a wiring slip, caught by LVS.
-     - The model fault tests/faults/caps_cq_five_units.patch (corner_freq reads 313.9 Hz at tt); the layout
+     - The model fault tests/faults/caps_cq_five_units.patch (corner_freq_sleep reads 49.95 Hz at tt); the layout
        fault tests/faults/layout_dac_drops_crossed.patch (lvs).
    * - ``make layout`` runs LVS and fails on a mismatch, so a layout fault built by it counts as no catch.
      - minor
@@ -186,7 +188,7 @@ Cint at clk/8.
        the patch would no longer apply.
      - minor
      - The fault's patch is regenerated against the new rb_caps.
-     - The model fault (corner_freq).
+     - The model fault (corner_freq_sleep).
 
 The noise analysis was read again, first on its own and then with a low-noise revision of the design, by working
 cases through the project's own benches on schematic copies. The cases below held for the analysis and the

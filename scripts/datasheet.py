@@ -22,6 +22,7 @@ SOURCES = {
     "opamp_ac": "extracted op-amp into its switched load",
     "opamp_reset": "extracted op-amp in its unity-gain reset",
     "model": "model",
+    "model_sleep": "model, op-amps at sleep bias",
     "noise": "estimate from .noise (op-amps extracted) and kT/C",
     "dac": "schematic (the DAC's own bench)",
     "phases": "schematic",

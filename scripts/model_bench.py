@@ -251,18 +251,14 @@ def write_response(path, caps, amp_a, amp_b, clock_hz):
 # the bench
 
 def bench(folder, header, netlist, code=PRESET_CODE):
-    """Runs the block runs and the model and writes the tables. Returns the figures in print order and the model's
-    frequency response."""
+    """Runs the block runs and the model of the 250 Hz mode, and the model against the transistors, and writes the
+    tables. Returns the figures in print order and the model's frequency response."""
     units = model.capacitor_units(Path(netlist).read_text(errors="replace"))
     results = {f"{name}_units": count for name, count in units.items()}
-    # Both loop-gain decks are made here, so that a deck without its sleep line fails before any run.
-    loop_gain = opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code)
-    sleep_loop_gain = at_sleep_bias(loop_gain)
     biquad = BIQUAD.read_text()
     clock_hz = model.fclk_hz(sleep=False)
 
-    # 250 Hz mode
-    text = simulate(folder, "opamp_ac", loop_gain)
+    text = simulate(folder, "opamp_ac", opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code))
     found = figures(text, LOOP_GAIN + ("vos_a_signed_mv", "vos_b_signed_mv"), "opamp_ac")
 
     simulate(folder, "model_settle", preset(compose(bench_text("model_settle.sp"), header, netlist), ["code"], code))
@@ -300,18 +296,26 @@ def bench(folder, header, netlist, code=PRESET_CODE):
     write_step(folder / "model_step.txt", transistor, referred)
     results["step_mv"] = 1e3 * step
     results["step_error_pct"] = error
+    return results, response
 
-    # sleep mode, corner only
-    text = simulate(folder, "opamp_ac_sleep", sleep_loop_gain)
+
+def sleep_bench(folder, header, netlist, code=PRESET_CODE):
+    """The sleep mode's corner: the loop-gain bench at sleep bias and the model with the banks in feedback on
+    fclk. Slew and offset do not enter the corner, so it needs no other run."""
+    units = model.capacitor_units(Path(netlist).read_text(errors="replace"))
+    results = {f"{name}_units": count for name, count in units.items()}
+    deck = at_sleep_bias(opamp_ac(compose(bench_text("opamp_ac.sp"), header, netlist), code))
+    text = simulate(folder, "opamp_ac_sleep", deck)
     found = figures(text, LOOP_GAIN, "opamp_ac_sleep")
-    amp_a, amp_b = (loop_gain_opamp(found, name, units, biquad) for name in ("a", "b"))
+    amp_a, amp_b = (loop_gain_opamp(found, name, units, BIQUAD.read_text()) for name in ("a", "b"))
     caps, amp_a, amp_b = model.loop_in_mode(units, amp_a, amp_b, sleep=True)
     for name, amp in (("a", amp_a), ("b", amp_b)):
         results[f"gain_{name}_sleep_db"] = found[f"gain_{name}_db"]
         results[f"gb_{name}_sleep_khz"] = found[f"ugf_{name}_hz"] / 1e3
         results[f"summing_node_{name}_sleep_units"] = amp.parasitic
+    results["preset_code"] = code
     results["f3db_sleep_hz"] = model.corner_hz(caps, amp_a, amp_b, model.fclk_hz(sleep=True))
-    return results, response
+    return results
 
 
 def netlist_text():
@@ -351,6 +355,9 @@ def main(argv=None):
     parser.add_argument("--rc", default="", help="passives: typical, high or low (default high at ss, low at ff)")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--sleep", action="store_true",
+                        help="under signoff, the sleep mode's corner alone (bench model_sleep); with --corner both "
+                             "modes run")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -370,7 +377,12 @@ def main(argv=None):
             header, netlist = folder / "header.spice", folder / "cells.spice"
             header.write_text(f"{kit.header(args.corner, rc)}.temp {args.temp:g}\n.param vdd={args.vdd:g}\n")
             netlist.write_text(netlist_text())
-        results, (frequencies, gains) = bench(folder, header, netlist)
+        if args.corner is None and args.sleep:
+            results = sleep_bench(folder, header, netlist)
+        else:
+            results, (frequencies, gains) = bench(folder, header, netlist)
+            if args.corner is not None:
+                results |= sleep_bench(folder, header, netlist)
     except (BenchError, model.ModelError, kit.KitError, step_error.MeasureError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 2

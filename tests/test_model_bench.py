@@ -296,8 +296,8 @@ def signoff_run(tmp_path, monkeypatch):
     return tmp_path
 
 
-def run_bench(capsys):
-    status = model_bench.main([])
+def run_bench(capsys, sleep=False):
+    status = model_bench.main(["--sleep"] if sleep else [])
     return status, capsys.readouterr()
 
 
@@ -411,22 +411,36 @@ def test_make_model_rejects_bad_conditions(arguments, message, capsys):
 
 # sleep mode
 
-def test_sleep_run_is_made_and_read(signoff_run, capsys):
+def test_filter_bench_leaves_the_sleep_mode_alone(signoff_run, capsys):
     through_the_filter(signoff_run)
     status, printed = run_bench(capsys)
     assert status == 0, printed.err
     found = printed_figures(printed)
+    # the 250 Hz mode has the switched banks on its summing nodes
+    unit = 499.849 / 5
+    assert found["summing_node_a_units"] == pytest.approx((145.629 + 5) / unit + 5, abs=1e-4)
+    assert found["f3db_hz"] == pytest.approx(250.78, abs=0.05)
+    assert "f3db_sleep_hz" not in found
+    assert not (signoff_run / "run" / "opamp_ac_sleep.sp").exists()
 
-    # the sleep deck is the loop-gain deck with its sleep line set, at the same code
+
+def test_sleep_run_is_made_and_read(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys, sleep=True)
+    assert status == 0, printed.err
+    found = printed_figures(printed)
+
+    # the sleep deck is the loop-gain deck with its sleep line set, at the same code, and the only run
     folder = signoff_run / "run"
-    deck, sleep_deck = (folder / "opamp_ac.sp").read_text(), (folder / "opamp_ac_sleep.sp").read_text()
+    deck = model_bench.opamp_ac(model_bench.compose(BENCH_TEXT("opamp_ac.sp"), signoff_run / "header.spice",
+                                                    signoff_run / "cells.spice"), model_bench.PRESET_CODE)
+    sleep_deck = (folder / "opamp_ac_sleep.sp").read_text()
     assert sleep_deck == deck.replace("\n.param sleep=0\n", "\n.param sleep=1\n")
     assert sleep_deck != deck
+    assert sorted(path.name for path in folder.glob("*.sp")) == ["opamp_ac_sleep.sp"]
 
-    # the 250 Hz mode has the switched banks on its summing nodes and the sleep mode in feedback
-    unit = 499.849 / 5
+    # the sleep mode has the switched banks in feedback
     assert found["cint_a_sleep_units"] == found["cint_b_sleep_units"] == 5
-    assert found["summing_node_a_units"] == pytest.approx((145.629 + 5) / unit + 5, abs=1e-4)
     assert found["summing_node_a_sleep_units"] == pytest.approx((150 + 5) / 100, abs=1e-5)
     assert found["summing_node_b_sleep_units"] == pytest.approx((160 + 5) / 100, abs=1e-5)
     assert (found["gain_a_sleep_db"], found["gb_a_sleep_khz"]) == (46, 90)
@@ -439,7 +453,7 @@ def test_sleep_run_is_made_and_read(signoff_run, capsys):
     assert found["f3db_sleep_hz"] == pytest.approx(expected, abs=1e-4)
     ideal = model_bench.model.OpAmp()
     assert abs(expected - model_bench.model.corner_hz(sleep_caps, ideal, ideal, 32768 / 6)) > 0.01
-    assert found["f3db_hz"] == pytest.approx(250.78, abs=0.05)
+    assert "f3db_hz" not in found
 
 
 def test_sleep_deck_changes_the_sleep_line_alone():
@@ -457,7 +471,7 @@ def test_loop_gain_bench_without_a_single_sleep_line_fails(text):
 def test_bench_without_its_sleep_line_fails_before_any_run(signoff_run, monkeypatch, capsys):
     through_the_filter(signoff_run)
     monkeypatch.setattr(model_bench, "bench_text", lambda name: BENCH_TEXT(name).replace(".param sleep=0\n", ""))
-    status, printed = run_bench(capsys)
+    status, printed = run_bench(capsys, sleep=True)
     assert status == 2
     assert "no single line '.param sleep=0'" in printed.err
     assert not list((signoff_run / "run").glob("*.sp"))
@@ -473,7 +487,7 @@ def test_bench_without_its_sleep_line_fails_before_any_run(signoff_run, monkeypa
 ])
 def test_missing_or_garbled_sleep_figure_fails(signoff_run, capsys, log, message):
     through_the_filter(signoff_run, log)
-    status, printed = run_bench(capsys)
+    status, printed = run_bench(capsys, sleep=True)
     assert status == 2
     assert message in printed.err
     assert " = " not in printed.out
