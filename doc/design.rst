@@ -341,7 +341,7 @@ folded extraction, and plots the response to build/model/.
 
 The figures below come from ``signoff sim signoff/redbiquad.toml model --corner C --samples 0`` on this revision,
 with the op-amps as their folded extraction and the other blocks as schematics. The run times are those of the
-same bench in a CI run of the sleep-mode revision, where it shared the 8 cores with the other benches.
+same bench in the CI run of commit 0e56b72, where it shared the 8 cores with the other benches.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -387,9 +387,9 @@ same bench in a CI run of the sleep-mode revision, where it shared the 8 cores w
      - 6.4
      - 7.5
    * - bench run time on one thread
-     - 201 s
-     - 185 s
-     - 265 s
+     - 213 s
+     - 208 s
+     - 251 s
 
 The corner and the attenuation hardly move between corners, because they are set by unit counts. Finite gain takes
 0.04 Hz off the ideal corner, and settling after more than 14 time constants a phase takes nothing measurable.
@@ -686,7 +686,8 @@ the next rise and compares them with the bilinear 40 Hz Butterworth at 5461.33 H
 the mean supply power over 8 fclk periods that end 8 before the step. Once the last output sample is taken it
 lowers sleep and reads the recalibration time and the offsets in the 250 Hz mode again. The windows are placed
 from measured edges: the offsets in the last quarter of each hold period, which for A ends where sel_b rises and for
-B where run rises. One run takes about 9 minutes on one thread at tt. The trim bench takes the mode as the
+B where run rises. One run takes about 9 minutes on one thread at tt alone, and 11 to 14 minutes in the CI run
+of commit 0e56b72, where it shares the cores with the other benches, which makes it the longest run of CI. The trim bench takes the mode as the
 parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8 samples.
 
 .. list-table::

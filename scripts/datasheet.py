@@ -303,7 +303,7 @@ def modes_table(values):
         "follows the new level, both op-amps are trimmed again at the new bias, and the filter restarts from zero "
         "state when done rises. vout is no filter output from the sleep edge until then: it swings rail to rail "
         "during op-amp B's search. The 40 Hz mode samples its input at 5.461 kHz, so the front end ahead of it must "
-        "attenuate near that frequency and its multiples.", ""]
+        "attenuate near that frequency and its multiples."]
 
 
 def document(rows, values, status, verdicts, figures, record, pending, made):

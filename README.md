@@ -23,7 +23,7 @@ the bias halves, and both op-amps are trimmed again at the new bias.
 ## Results
 
 Every figure below comes from one run of CI on a clean clone of this revision's circuits, benches and logic
-(commit ddd6e94, 1119 s on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
+(commit 0e56b72, 1797 s on 8 cores): `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad.toml` both gave SIGNOFF PASS.
 The op-amps are simulated from their extracted layout (capacitance only, folded into kit devices with m and mult),
 and every other block from its schematic with junction areas and estimated wire loads. The corners are the
 specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and
