@@ -10,9 +10,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+import model
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CLOCK_HZ = 32768.0
 
 # Where each bench's figures come from
 SOURCES = {
@@ -286,7 +287,7 @@ def modes_table(values):
     def tt(name):
         return values[name]["tt"]
 
-    valid_ms = [1e3 * 100 / CLOCK_HZ, 1e3 * 100 * 6 / CLOCK_HZ]
+    valid_ms = [1e3 * 100 / model.fclk_hz(sleep) for sleep in (False, True)]
     return [
         "", "## Modes", "",
         "| | 250 Hz mode (sleep low) | 40 Hz mode (sleep high) |", "|---|---|---|",

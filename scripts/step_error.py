@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
+import model
+
 LATENCY = 1
 BEFORE = 16
 AFTER = 200
@@ -34,8 +36,8 @@ class Mode:
 
 
 # The sleep bench samples on fclk, which is clk/6 in sleep mode and stops while run is low.
-FILTER = Mode("filter_wave.txt", "clk", 32768.0, 250.0)
-SLEEP = Mode("sleep_wave.txt", "fclk", 32768.0 / 6, 40.0)
+FILTER = Mode("filter_wave.txt", "clk", model.fclk_hz(sleep=False), 250.0)
+SLEEP = Mode("sleep_wave.txt", "fclk", model.fclk_hz(sleep=True), 40.0)
 MODES = {"filter": FILTER, "sleep": SLEEP}
 # A clock period in the measured span may differ from the mode's by this share.
 PERIOD_TOLERANCE = 0.01
