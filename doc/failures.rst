@@ -330,9 +330,11 @@ Attempt 4, the low-noise revision: rescaled array, a pair of 25 times the area, 
      gm1 16T/Cc = 80, which makes the 15 mV latch offset a 0.19 mV term of the offset budget. These are hand
      figures: no calibration at 8 pF or 1 pF was simulated.
 
-   With today's op-amp, Cc of 4 pF and the rescaled array the sum reads 50.6 uV (50.7 to 54.1). Every figure of
-   this attempt is from the schematic, and the noise trial record in doc/records/ holds the patches, the commands
-   and all the runs.
+   With today's op-amp, Cc of 4 pF and the rescaled array the sum reads 50.6 uV (50.6 to 54.1). That design
+   meets every filter row at tt (step error 1.42%, offsets 0.14 mV, calibration in 220.25 periods, 3.41 uW), the
+   model row at tt (0.13%) and the op-amp rows at the three corners, but it misses the row by twice and its array
+   is about five times today's. Every figure of this attempt is from the schematic, and the noise trial record in
+   doc/records/ holds the patches, the commands and all the runs.
 
 Why the row is out of reach within this architecture
    The architecture is a two-stage Miller op-amp, one size for calibration and for running, trimmed by an

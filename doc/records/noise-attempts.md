@@ -8,7 +8,7 @@ their edited schematic) or from the project's model, as each table says.
 
 ## Variants
 
-Each variant is a patch of circuits/ against 658758d, kept in noise_trial/.
+Each variant is a patch of circuits/ against 658758d, kept in noise-attempts/.
 
 | Variant | rb_caps | rb_opamp | rb_bias | Cc | Patch |
 |---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The rescaled array measures 91.3 pF at tt (noise bench, sum of its six banks), a
 (Cin + Cfb + CQ)/Cfb = 2.47 and CQ/Cfb = 0.47.
 
 Every run was made from the root of a clone of the project at 658758d after `make build`, with the variant
-applied by `git apply doc/records/noise_trial/VN.patch` and removed again by `git checkout -- circuits/` before the
+applied by `git apply doc/records/noise-attempts/VN.patch` and removed again by `git checkout -- circuits/` before the
 next one. Each run has its own folder under a scratch folder, $RUNS below, and each ngspice run used one thread.
 
 ## Noise bench
@@ -68,13 +68,14 @@ column gives it. cgate is the input capacitance read at each op-amp's pin at its
 | V1 | tt | 82.1 | -3.4 | 3.7 | -2.7 | 123.9 | 137.8 | 126.1 | 3067, 3066, 3066 |
 | V1 | ss_cold | 81.1 | 1.6 | 7.5 | 2.3 | 114.9 | 129.9 | 117.9 | 3147, 3144, 3146 |
 | V1 | ff_hot | 82.3 | -7.4 | -1.1 | -7.0 | 128.8 | 143.0 | 130.2 | 2980, 2979, 2980 |
+| V4 | tt | 84.6 | 79.2 | 85.4 | 81.5 | 50.3 | 51.1 | 50.7 | 131, 131, 131 |
+| V4 | ss_cold | 82.9 | 80.7 | 86.8 | 83.0 | 47.6 | 48.6 | 48.0 | 135, 135, 135 |
+| V4 | ff_hot | 85.0 | 78.0 | 84.0 | 80.2 | 51.5 | 52.2 | 51.8 | 128, 128, 128 |
 
-Supply current is 882, 875 and 889 nA an op-amp (tt, ss_cold, ff_hot) on Base, V8 and V1 alike. On V1 signoff exited
+Supply current is 882, 875 and 889 nA an op-amp (tt, ss_cold, ff_hot) on every variant. On V1 signoff exited
 with 1 because row opamp_pm (at least 55 deg) is missed at all three corners. Every run completed and every loop
-crossed 0 dB.
-
-V4 was not run on this bench. The model bench's own opamp_ac run at tt (trim code 29, V4 schematic) read 84.6 dB,
-a phase margin of 79.2, 85.4 and 81.5 deg (A, B, B hold) at 50.3, 51.1 and 50.7 kHz, and 131 fF of cgate.
+crossed 0 dB. The V4 rows were run later than the others, from a clone at 658758d with V4.patch applied, and took
+6 s with `-j 3`.
 
 ## Unity-gain reset
 
@@ -119,11 +120,15 @@ Schematic:
 | V1 | tt | 82.1 | 6.5 | 139.9 | 82.1 | 6.0 | 137.8 | 3067, 3067 |
 | V1 | ss_cold | 81.1 | 11.9 | 124.1 | 81.1 | 11.4 | 128.3 | 3145, 3145 |
 | V1 | ff_hot | 82.3 | 1.8 | 146.9 | 82.3 | 0.7 | 144.3 | 2981, 2981 |
+| V4 | tt | 84.6 | 87.3 | 51.0 | 84.6 | 86.7 | 51.0 | 131, 131 |
+| V4 | ss_cold | 82.9 | 88.6 | 48.4 | 82.9 | 88.1 | 48.4 | 134, 134 |
+| V4 | ff_hot | 85.0 | 86.0 | 52.1 | 85.0 | 85.3 | 52.1 | 127, 127 |
 
 Every operating point converged and every loop crossed 0 dB. For V1 at ff_hot the deck was run again by hand with
 the two loop gains written out: each crosses 0 dB once and stays below it above the
-crossing. V4 was not run on this bench. The reset was not run in transient, so nothing here shows how the V1
-reset settles or rings.
+crossing. For V4 the deck was benches/opamp_reset.sp as committed in 4c9bcb4, copied into the clone at 658758d,
+with the same configuration. The reset was not run as its own transient, so nothing here shows how the V1 reset
+settles or rings; V4's reset did run inside the filter bench below, where calibration converged.
 
 ## Model bench
 
@@ -196,6 +201,33 @@ samples before the step, and compares with scipy's bilinear 2nd-order Butterwort
 period of latency, over 200 periods. The model bench's transistor run starts from the zero state at preset trim
 code 29, where the filter bench calibrates first (1.41% at tt on the drawn core, design notes, section
 Calibration).
+
+## Filter bench on V4 at tt
+
+The whole filter with V4 (today's op-amp with Cc of 4 pF, the rescaled array and the filtered bias line):
+power-up calibration, then the 200 mV step, as the filter bench runs it. Base is the same command on the clean
+clone at 658758d. Both ran from the schematic at the same time, one core each, in 6 min 27 s (V4) and 5 min 35 s
+(Base).
+
+```
+signoff sim signoff/redbiquad.toml filter --corner tt --schematic --samples 0 --out $RUNS/filter_VARIANT
+```
+
+| Row (limit) | Base (schematic) | V4 (schematic) |
+|---|---|---|
+| function_tt (at most 3%) | 1.432 | 1.424 |
+| dc_gain (within 0.25 dB) | -0.004 | -0.007 |
+| offset_a, offset_b (at most 0.6 mV) | 0.144, 0.144 | 0.139, 0.140 |
+| calibration_time (at most 256 periods) | 220.25 | 220.25 |
+| power (at most 4 uW) | 3.411 | 3.411 |
+| run_excursion (at most 5 mV) | 0.80 | 0.45 |
+| final codes A, B | 30, 30 | 30, 30 |
+
+V4 meets every filter row at tt, and with it the model row (0.13%, model bench above) and the op-amp rows at the
+three corners (opamp_ac and the reset deck above). Its noise estimate, 50.6 uV at tt and 54.1 uV at ff_hot, is
+still twice the 25 uV of output_noise. The filter bench did not run on V4 at ss_cold or ff_hot, nor with mismatch
+samples, and the input range of the rescaled array (v1 swings about 2.1 times vin near the corner) was not
+simulated.
 
 ## The model alone against the Butterworth
 
@@ -302,10 +334,9 @@ carries the measured slew rates, differs from it by 1.28%.
 
 ## Not run
 
-- The noise bench on V1, opamp_ac and the reset deck on V4, and the model bench on V1 and at ss_cold and ff_hot
-  were not part of the trial.
-- The filter bench (calibration, offsets, power, function) did not run on any variant, so no calibration at
-  Cc = 1 pF or 8 pF was simulated in transient.
+- The noise bench on V1, and the model bench on V1 and at ss_cold and ff_hot, were not part of the trial.
+- The filter bench (calibration, offsets, power, function) ran on V4 at tt only. It did not run on V8 or V1, so no
+  calibration at Cc = 1 pF or 8 pF was simulated in transient.
 - The noise bench reads vout at the end of phase 2 only. No estimate for a read at the end of phase 1 was made.
 - No mismatch samples (`--samples 0`), no layout and no extraction: the op-amps are their schematics throughout.
 - The model bench on V8 as signoff runs it gave no figures (error above). The V8 figures of that section come from
