@@ -93,8 +93,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the target fails if either does.
+# Both configurations run even when the first fails, and the target fails if either does. The revision that
+# was run goes beside the reports, where the datasheet reads it.
 signoff: build
+	mkdir -p build/signoff
+	git describe --always --dirty > build/signoff/revision
 	status=0; \
 	signoff run signoff/rb_opamp.toml || status=1; \
 	signoff run signoff/redbiquad.toml || status=1; \

@@ -21,17 +21,17 @@ xm4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=10 mult=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * second stage
-* The kit's pfet reaches only 17.5/V of gm/Id (n = 2.2), so gm6 = 10 gm1 = 13 uS takes 750 nA.
+* The kit's pfet reaches only 17.5/V of gm/Id (n = 2.2), so gm6 = 10 gm1 = 13 uS takes M7's current.
 * W=30 L=2 holds that with 0.2 pF of gate on y; 500 nA left 54 deg at ff_hot.
 xm6 out y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 70 bias units, 755 nA at Vds 0.9 V; Vdsat 0.1 V
+* 70 bias units, 755 nA at Vds 0.9 V (DIBL adds 8% to the diode's 700 nA); Vdsat 0.1 V
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3 m=70 mult=70 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * compensation
 * Cc 1.0 pF, above 0.22 CL; bottom plate (c1) on the resistor side
 xcc y cz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* Rz 91 kOhm, 1.2/gm6 at tt, keeps the zero beyond 20 MHz at ff_hot, where the
-* resistor is 15% low and gm6 10% low
+* Rz 91 kOhm, 1.2/gm6 at tt: left half-plane zero near 11 MHz. At ff_hot the resistor is
+* 10% low and gm6 9% low, so the zero goes to the right half-plane near 100 MHz (0.1 deg).
 xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * offset trim

@@ -2,6 +2,8 @@
 .subckt rb_trimdac vdd vss x y vbn t0 t1 t2 t3 t4 t5 rnd
 
 * complements
+* Static levels, so each inverter only drives one switch gate: minimum width, L=0.5 for
+* leakage as in the switches, the pfet twice the nfet for a mid-supply threshold.
 xn_t0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_t0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn_t1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -45,6 +47,9 @@ xur sr vu vss vss sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * steering
 * A high bit takes its current from x, which lowers the output. The off switch sits at
 * Vgs below -0.5 V, so its channel passes nothing against 0.2 nA even at ff, 1.98 V, 70 C.
+* Minimum width, because every fF of switch on x or y costs phase margin. On, a switch is in
+* deep triode (about 11 kOhm) and drops 70 uV at most (bit 5). L=0.5 for the off leakage.
+* Each bit has the same switch on x and on y, so x and y see equal loads.
 xsx0 x t0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsy0 y t0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsx1 x t1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -57,7 +62,7 @@ xsx4 x t4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 
 xsy4 y t4b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsx5 x t5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsy5 y t5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* rounding unit onto y while rnd is high, else parked on vdd
+* rounding unit onto y while rnd is high, else parked on vdd so that its current keeps flowing
 xsry y rnd sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsrd vdd rndb sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -452,14 +452,15 @@ operating point that ngspice gives at the corner asked for. At tt the main numbe
      - ten times gm1; the pfet reaches only 17.5/V of gm/Id (n about 2.2)
    * - Rz
      - 91 kOhm
-     - 1.2/gm6, so the zero stays in the left half-plane at ff_hot
+     - 1.2/gm6 at tt, zero in the left half-plane near 11 MHz; at ff_hot gm6 Rz is 0.98 and the zero sits in
+       the right half-plane near 100 MHz, 500 times the unity-gain frequency (0.1 deg)
    * - A0
      - 85.3 dB
      - A1 = 160, A2 = 114 from the operating point
 
 The kit's pfet is the surprise here. Its subthreshold slope is about 130 mV/decade at 0.1 to 1 uA, so n is about
-2.2 rather than the 1.24 that its nfactor suggests, and the second stage needs 755 nA instead of the planned 500 nA
-to keep gm6 at ten times gm1. With 500 nA the phase margin was 54.2 deg at ff_hot. Each op-amp with its DAC draws
+2.2 rather than the 1.24 that its nfactor suggests, and the second stage needs 755 nA instead of the 490 nA that an
+n of 1.43 would give to keep gm6 at ten times gm1. With 500 nA the phase margin was 54.2 deg at ff_hot. Each op-amp with its DAC draws
 882 nA at tt.
 
 The trim DAC steers 63 identical units (W/L = 2/9, 18 um2, about 0.19 nA each at tt) between the two mirror nodes,
@@ -831,7 +832,7 @@ The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-a
 at ss_cold and 113.4 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. The switched
 banks of the sleep mode took it from 107.9 uV at tt, because they lower each feedback factor and with it the band
 over which the wideband noise is sampled. kT/C alone
-gives 35 uV, as the plan foresaw, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
+gives 35 uV, the figure of the array's hand estimate, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
 at tt, nearly all flicker noise, and the loop passes it to the output like an offset, three and a half times over
 for A. Their wideband noise folds into the band with the same gains. The poly resistor Rz makes its thermal noise
 in .noise (a lone res_high_po of Rz's size at tt reads 38.7 nV/sqrt(Hz), which is 4kTR for its 90.5 kOhm). The

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the plan and working concrete cases
-through them. A second reading of the plan later raised the latch case at the bottom of the table. Each case below
-held for the plan as it then stood, and the design carries the fix. No limit was eased.
+The architecture (redbiquad architecture) was reviewed before any design work by reading it against the
+specification and working concrete cases through both. A second reading of the architecture later raised the latch
+case at the bottom of the table. Each case below held for the architecture as it then stood, and the design carries
+the fix. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,8 @@ held for the plan as it then stood, and the design carries the fix. No limit was
    * - No bench produced the noise figure.
      - minor
      - A noise bench from .noise of each op-amp in its integrating configuration plus kT/C, printed as an estimate.
-     - ``output_noise`` (stretch), not built yet and listed as open.
+     - Bench noise (``benches/noise.sp`` with ``scripts/noise_estimate.py``) and its row ``output_noise``
+       (stretch), which is missed and listed as open with its figure.
    * - The latch fired on the same edge that closed fb, cm and rnd. fb shorts Cint, so the open-loop output falls
        towards vcm (below a 15 mV latch offset in about 35 ns) while the latch decides, and the outcome hangs on a
        skew that no row bounds. The co-simulated logic changes every output at once, so a bench would not show it.
@@ -67,8 +69,8 @@ held for the plan as it then stood, and the design carries the fix. No limit was
        219 (limit 256).
      - The cycle test checks fb, cm, rnd and latch_clk in every period; ``calibration_time``.
 
-The plan was read again before the drawn core, the model, the logic's benches and the flow, by working cases
-through the part not yet built. The cases below held for the plan as it then stood. The first of them came from
+The architecture was read again before the drawn core, the model, the logic's benches and the flow, by working
+cases through the part not yet built. The cases below held for the architecture as it then stood. The first of them came from
 simulation of the first landing.
 
 .. list-table::
@@ -133,9 +135,9 @@ simulation of the first landing.
        and 37.8 uV at tt rather than 13 uV, and the op-amps' flicker noise adds 55.0 and 24.4 uV.
      - Row output_noise (stretch): the noise bench, 106.4 uV at tt.
 
-The plan of the sleep mode was read before it was built, by working cases through it with short runs on copies of
-the project's own decks. The cases below held for the plan as it then stood, which switched 23 units out of each
-Cint at clk/8.
+The architecture's sleep mode was read before it was built, by working cases through it with short runs on copies
+of the project's own decks. The cases below held for the sleep mode as the architecture then described it, which
+switched 23 units out of each Cint at clk/8.
 
 .. list-table::
    :header-rows: 1

@@ -17,8 +17,8 @@ vbn left unconnected in the first rb_bias
 
 Phase margin 54.2 deg at ff_hot with I6 = 500 nA
    The kit's pfet reaches only about 17.5/V of gm/Id here (n near 2.2, not the 1.43 of the nfet), so 500 nA gave
-   gm6 = 6.5 gm1. I6 was raised to 750 nA (70 bias units), which holds gm6 at ten times gm1 as the procedure asks.
-   Each op-amp now draws 882 nA at tt against the planned 600 nA.
+   gm6 = 6.5 gm1. M7 was raised to 70 bias units, which holds gm6 at ten times gm1 as the procedure asks.
+   Each op-amp now draws 882 nA at tt against the 600 nA of the architecture's power budget.
 
 Phase margin 49 deg at the first cut
    An 80 um2 mirror put its pole near 350 kHz. The mirror was cut to 20 um2 (W=10 L=2).
@@ -28,7 +28,12 @@ Phase margin 60 deg with a 100 um2 input pair
    gained 3.3 deg and still gives about 1.5 mV untrimmed offset sigma.
 
 Right-half-plane zero at ff_hot with Rz = 1/gm6
-   At ff_hot the resistor is 15% low and gm6 10% low. Rz is 91 kOhm (1.2/gm6 at tt).
+   Rz was raised to 91 kOhm, 1.2/gm6 at tt, which puts the zero in the left half-plane near 11 MHz at tt and
+   near 6 MHz at ss_cold. It does not keep it there at ff_hot. A lone res_high_po of Rz's size reads 81.75 kOhm
+   at res low and 70 C (90.5 kOhm at tt), and ``make sizing CORNER=ff RC=low VDD=1.98 TEMP=70`` reads gm6 =
+   12.0 uS, so gm6 Rz is 0.98 and the zero is in the right half-plane near 100 MHz. At 500 times the unity-gain
+   frequency it costs about 0.1 deg, so Rz was kept. A left half-plane zero at ff_hot would need Rz above
+   83 kOhm there, about 92 kOhm at tt.
 
 Singular operating point in opamp_ac
    The node between the integrating capacitor and the summing-node capacitor had no DC path. The bench gives it

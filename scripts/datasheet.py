@@ -5,7 +5,6 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import model
 
 ROOT = Path(__file__).resolve().parents[1]
+RUN_FIRST = "run `make signoff` (or `make test`) first"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Where each bench's figures come from
@@ -73,7 +73,7 @@ def read_values(path):
     """{row: {where: value}} of a signoff values.csv."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no values file {path}: run signoff first")
+        raise DatasheetError(f"no values file {path}: {RUN_FIRST}")
     values = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
@@ -94,7 +94,7 @@ def read_status(path):
     """{about: (limit, status)} of a signoff table.md."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no table {path}: run signoff first")
+        raise DatasheetError(f"no table {path}: {RUN_FIRST}")
     status = {}
     for line in path.read_text().split("\n")[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -108,7 +108,7 @@ def read_status(path):
 def read_verdict(path):
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no report {path}: run signoff first")
+        raise DatasheetError(f"no report {path}: {RUN_FIRST}")
     report = json.loads(path.read_text())
     if "verdict" not in report:
         raise DatasheetError(f"{path} has no verdict")
@@ -169,13 +169,15 @@ def results_table(rows, values, status):
     return lines
 
 
-def commit(project):
-    """The commit of the checkout that made the run, which the datasheet names."""
-    done = subprocess.run(["git", "-C", str(project), "describe", "--always", "--dirty"], capture_output=True,
-                          text=True)
-    if done.returncode:
-        raise DatasheetError(f"git describe failed in {project}: the datasheet names the commit of its run")
-    return done.stdout.strip()
+def read_revision(path):
+    """The revision that `make signoff` wrote beside its reports before it ran."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no revision file {path}: {RUN_FIRST}")
+    revision = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", revision):
+        raise DatasheetError(f"{path} reads {revision!r}, not a git revision")
+    return revision
 
 
 def verdict_word(status):
@@ -231,17 +233,25 @@ def plot_step(table, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, (axis, below) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
     axis.plot(table["period"], table["transistor_mv"], "o", markersize=4, color="tab:blue", alpha=0.5,
               label="transistors, trim codes preset")
     axis.plot(table["period"], table["model_mv"], color="tab:orange", linewidth=1.2, label="model")
-    axis.set_xlabel("clock period after the step")
     axis.set_ylabel("output step (mV)")
     axis.set_title("Step response at tt: model bench (model and transistors)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
+
+    difference = [transistor - model for transistor, model in zip(table["transistor_mv"], table["model_mv"])]
+    below.plot(table["period"], difference, color="tab:blue", linewidth=1)
+    below.axhline(0, color="0.6", linewidth=0.8)
+    below.set_xlabel("clock period after the step")
+    below.set_ylabel("transistors - model (mV)", fontsize=8)
+    below.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
 
 
 def plot_response(table, path):
@@ -251,7 +261,11 @@ def plot_response(table, path):
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.semilogx(table["frequency_hz"], table["gain_db"])
-    axis.axhline(-3, color="0.6", linewidth=0.8)
+    axis.axhline(-3, color="0.5", linewidth=0.8, linestyle="--")
+    axis.text(table["frequency_hz"][0], -2.5, "-3 dB", fontsize=7, color="0.4", va="bottom")
+    for frequency, label in ((250, "250 Hz"), (1000, "1 kHz")):
+        axis.axvline(frequency, color="0.5", linewidth=0.8, linestyle=":")
+        axis.text(frequency * 1.05, -57, label, fontsize=7, color="0.4")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-60, 5)
@@ -259,13 +273,14 @@ def plot_response(table, path):
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
 
 
 def command_figures(path):
     """'name = number' lines of a command bench's log."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no log {path}: run signoff first")
+        raise DatasheetError(f"no log {path}: {RUN_FIRST}")
     figures = {}
     for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", path.read_text(errors="replace")):
         try:
@@ -417,8 +432,7 @@ def main(argv=None):
         step = read_table_file(model_run / "model_step.txt", ["period", "transistor_mv", "model_mv"])
         response = read_table_file(model_run / "model_response.txt", ["frequency_hz", "gain_db"])
         pending = read_pending(ROOT / "signoff" / "pending")
-        text = document(rows, values, status, verdicts, figures, record, pending,
-                        commit(run.resolve().parents[1]))
+        text = document(rows, values, status, verdicts, figures, record, pending, read_revision(run / "revision"))
     except DatasheetError as problem:
         print(f"datasheet: {problem}", file=sys.stderr)
         return 2

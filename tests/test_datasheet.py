@@ -64,7 +64,7 @@ def test_garbled_values_fail(tmp_path, text, says):
     (tmp_path / "values.csv").write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=says):
         datasheet.read_values(tmp_path / "values.csv")
-    with pytest.raises(datasheet.DatasheetError, match="run signoff first"):
+    with pytest.raises(datasheet.DatasheetError, match="run `make signoff`"):
         datasheet.read_values(tmp_path / "none.csv")
 
 
@@ -145,3 +145,29 @@ def test_modes_table_puts_each_mode_in_its_column():
     assert rows["analog power at tt"] == ["3.41 uW", "1.79 uW |"]
     assert rows["wait after done rises before vout is used (100 fclk periods)"] == ["3.1 ms", "18.3 ms |"]
     assert rows[next(key for key in rows if key.startswith("clk periods"))] == ["220.3 and 220.4", "232.4 |"]
+
+
+@pytest.mark.parametrize("text, revision", [("a9be4ba\n", "a9be4ba"), ("a9be4ba-dirty\n", "a9be4ba-dirty")])
+def test_revision_of_the_run(tmp_path, text, revision):
+    path = tmp_path / "revision"
+    path.write_text(text)
+    assert datasheet.read_revision(path) == revision
+
+
+@pytest.mark.parametrize("text", ["", "fatal: not a git repository\n", "a9be4ba extra\n"])
+def test_garbled_or_missing_revision_fails(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError, match="make signoff"):
+        datasheet.read_revision(tmp_path / "revision")
+    (tmp_path / "revision").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="not a git revision"):
+        datasheet.read_revision(tmp_path / "revision")
+
+
+def test_plots_are_written(tmp_path):
+    step = {"period": [-1.0, 0.0, 1.0, 2.0], "transistor_mv": [0.0, 1.5, 20.0, 60.0],
+            "model_mv": [0.1, 1.4, 19.5, 59.0]}
+    response = {"frequency_hz": [10.0, 250.0, 1000.0, 5000.0], "gain_db": [0.0, -3.0, -24.4, -50.0]}
+    datasheet.plot_step(step, tmp_path / "step.png")
+    datasheet.plot_response(response, tmp_path / "response.png")
+    for name in ("step.png", "response.png"):
+        assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
