@@ -167,11 +167,20 @@ def write_table(path, inputs, outputs, mode=FILTER):
 
 
 def step_time_from_log(path):
-    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
-    found = re.findall(r"(?m)^\s*t_step\s*=\s*(\S+)", text)
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no run log {path}")
+    found = re.findall(r"(?m)^\s*t_step\s*=\s*(\S+)", path.read_text(errors="replace"))
     if not found:
         raise MeasureError(f"no line 't_step = number' in {path}")
-    return float(found[-1])
+    # ngspice prints 't_step = failed' when the measure finds no step.
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{path}: t_step reads {found[-1]!r}, so the deck found no input step") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{path}: t_step reads {found[-1]!r}, not a time after the start")
+    return value
 
 
 def main(argv=None):

@@ -148,6 +148,34 @@ def test_missing_step_time_fails(tmp_path):
     assert step_error.main([str(tmp_path)]) == 2
 
 
+def test_failed_step_measure_fails_with_its_own_message(capsys):
+    case = Path(__file__).parent / "cases" / "step_failed"
+    assert step_error.main([str(case)]) == 2
+    printed = capsys.readouterr()
+    assert "t_step reads 'failed'" in printed.err
+    assert printed.out == ""
+
+
+@pytest.mark.parametrize("value, message", [("nan", "not a time"), ("-1e-3", "not a time"), ("1e-3x", "reads")])
+def test_unreadable_step_time_fails(tmp_path, value, message):
+    (tmp_path / "run.log").write_text(f"t_step = {value}\n")
+    with pytest.raises(step_error.MeasureError, match=message):
+        step_error.step_time_from_log(tmp_path / "run.log")
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    waves, step_time = synthetic()
+    write_run(tmp_path, waves, step_time, log=False)
+    (tmp_path / "run.log").unlink(missing_ok=True)
+    assert step_error.main([str(tmp_path)]) == 2
+    assert "no run log" in capsys.readouterr().err
+
+
+def test_step_time_is_read_from_the_last_line(tmp_path):
+    (tmp_path / "run.log").write_text("t_step = 1e-3\nt_step               =  2.5e-03\n")
+    assert step_error.step_time_from_log(tmp_path / "run.log") == 2.5e-3
+
+
 def test_repeated_time_keeps_the_last_point(tmp_path):
     (tmp_path / "wave.txt").write_text("time v(vout)\n0 1\n1e-6 2\n1e-6 3\n2e-6 4\n")
     waves = step_error.read_waves(tmp_path / "wave.txt")
