@@ -12,12 +12,20 @@ RTL := rtl/rb_cal_cosim.v rtl/rb_cal.sv
 LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_FILES := $(MAGICRC) $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tcl
 
-.PHONY: all build sim sizing model datasheet layout layout-gds layout-png crossings mismatch test pytest signoff clean
+.PHONY: all build kit sim sizing model datasheet layout layout-gds layout-png crossings mismatch test pytest signoff clean
 
 all: build
 
-build: $(COSIM) layout
+build: kit $(COSIM) layout
+
+# Magic reports a wrong PDK_ROOT only as a Tcl error inside the layout script, so the kit's files are checked first.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set. It must name the folder that holds sky130A." >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+		test -f $$file || { echo "make: PDK_ROOT=$(PDK_ROOT) holds no sky130A kit: $$file is missing" >&2; exit 1; }; \
+	done
 
 # vlnggen names the library after the first .v argument, so the wrapper goes first.
 $(COSIM): $(RTL)
@@ -31,7 +39,7 @@ sim: $(COSIM) $(if $(SCHEMATIC),,$(FOLDED))
 		$(if $(STRICT),--strict) $(if $(SCHEMATIC),--schematic)
 
 # Magic can end a failed script without an error code, so the target insists on a fresh GDS.
-layout-gds:
+layout-gds: kit
 	rm -f $(LAYOUT) && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rb_opamp.tcl </dev/null
 	test -s $(LAYOUT)
