@@ -11,6 +11,7 @@ COSIM := build/rb_cal_cosim.so
 RTL := rtl/rb_cal_cosim.v rtl/rb_cal.sv
 LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
+LVS_REPORT := build/signoff/rb_opamp.extract.rb_opamp/cells/rb_opamp/netgen.out
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KIT_FILES := $(MAGICRC) $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tcl
 
@@ -45,9 +46,11 @@ layout-gds: kit
 	test -s $(LAYOUT)
 
 # The filter benches simulate the extraction with identical parallel units folded into kit devices with m and
-# mult, which takes a third of the run time of one netlist line a drawn device.
+# mult, which takes a third of the run time of one netlist line a drawn device. signoff extract stops on a mismatch
+# and prints only the netlist it wrote on a match, so netgen's verdict is printed from its report.
 layout: layout-gds
 	signoff extract signoff/rb_opamp.toml rb_opamp
+	$(PYTHON) scripts/lvs_result.py $(LVS_REPORT) --cell rb_opamp
 	$(PYTHON) scripts/fold_extracted.py build/extracted/rb_opamp.spice $(FOLDED)
 
 $(FOLDED): layout/rb_opamp.tcl layout/rb_trimdac.tcl circuits/rb_opamp.spice circuits/rb_trimdac.spice \
