@@ -11,6 +11,7 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunp
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTION = ("ad", "pd", "as", "ps")
+RAILS = ("vdd", "vss")
 COUNT = ("m", "mult")
 
 
@@ -84,7 +85,12 @@ class Transistor:
             raise FoldError(f"transistor {name} has m={parameters['m']}, not a whole count")
 
     def is_dummy(self):
-        return self.drain.lower() == self.gate.lower() == self.source.lower()
+        """Drain, gate and source on one net that is the body or a rail, where the device loads nothing that moves.
+        On any other net its gate and junctions still load that net, so it stays."""
+        shared = self.drain.lower()
+        if not shared == self.gate.lower() == self.source.lower():
+            return False
+        return shared == self.body.lower() or shared in RAILS
 
     def key(self):
         others = tuple(sorted((key, value.lower()) for key, value in self.parameters.items()

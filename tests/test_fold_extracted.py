@@ -101,6 +101,24 @@ def test_dummies_dropped_and_mos_capacitor_kept(tmp_path):
     assert "X13" not in devices
 
 
+def test_shorted_device_on_a_signal_net_is_kept(tmp_path):
+    source = instances((CASES / "fold_shorted.spice").read_text())
+    result, text = fold("fold_shorted.spice", tmp_path)
+    devices = instances(text)
+    # drain, gate and source on x with the body elsewhere: its gate and junctions load x
+    for name in ("X0", "X1", "X6"):
+        assert devices[name] == source[name]
+    assert result.stdout.strip() == ("fold_extracted: 7 transistors read, 3 written, 4 dropped as dummies, "
+                                     "1 capacitors kept with 1.000 fF")
+
+
+def test_shorted_device_on_its_body_or_a_rail_is_dropped(tmp_path):
+    _, text = fold("fold_shorted.spice", tmp_path)
+    devices = instances(text)
+    # on its own body (X2, X5), or on a rail with the body on the other (X3, X4, in either case)
+    assert not {"X2", "X3", "X4", "X5"} & devices.keys()
+
+
 def test_capacitors_resistors_and_mim_kept(tmp_path):
     source = (CASES / "fold_units.spice").read_text()
     _, text = fold("fold_units.spice", tmp_path)
