@@ -332,21 +332,44 @@ def netlist_text():
 
 
 def plot(path, frequencies, gains, title):
+    """The response with the 250 Hz corner, 1 kHz and the -3 dB level marked. Returns the gain (dB) read off the
+    curve at each marked frequency."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    frequencies, gains = np.asarray(frequencies, float), np.asarray(gains, float)
+    if len(frequencies) < 2 or frequencies.shape != gains.shape:
+        raise BenchError(f"a response of {len(frequencies)} frequencies and {len(gains)} gains")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains)) and np.all(np.diff(frequencies) > 0)
+            and frequencies[0] > 0):
+        raise BenchError("the response's frequencies must rise from above 0 Hz, and every gain must be finite")
+    marked = {}
+    for frequency in (step_error.FILTER.corner_hz, ATTENUATION_HZ):
+        if not frequencies[0] <= frequency <= frequencies[-1]:
+            raise BenchError(f"the response does not reach {frequency:g} Hz")
+        marked[frequency] = float(np.interp(math.log(frequency), np.log(frequencies), gains))
+
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    axis.semilogx(frequencies, gains)
-    axis.axhline(model.HALF_POWER_DB, color="0.6", linewidth=0.8)
+    axis.semilogx(frequencies, gains, color="tab:blue", label="model")
+    axis.axhline(model.HALF_POWER_DB, color="0.5", linestyle="--", linewidth=0.8, label="-3 dB")
+    for frequency, gain in marked.items():
+        axis.axvline(frequency, color="0.5", linestyle=":", linewidth=0.8)
+        axis.plot(frequency, gain, "o", markersize=4, color="tab:red")
+        where = f"{frequency / 1e3:g} kHz" if frequency >= 1e3 else f"{frequency:g} Hz"
+        axis.annotate(f"{gain:.1f} dB at {where}", (frequency, gain), xytext=(5, 5),
+                      textcoords="offset points", fontsize=7)
     axis.set_xlim(1, model.CLOCK_HZ / 2)
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
+    return marked
 
 
 def main(argv=None):

@@ -2,12 +2,15 @@
 """Runs the whole filter (benches/filter.sp) in ngspice at one process corner, supply and temperature."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 import kit
 import step_error
@@ -69,23 +72,55 @@ def figures(log):
     return found
 
 
+def read_step_table(path):
+    """(period, vout_mv, ideal_mv) of a table that step_error.write_table wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"no step table {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if not lines or lines[0] != ["period", "vin_mv", "vout_mv", "ideal_mv"]:
+        raise SimError(f"{path}: the first line must be 'period vin_mv vout_mv ideal_mv'")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        try:
+            row = (int(words[0]), *map(float, words[1:]))
+        except ValueError:
+            raise SimError(f"{path}:{number}: not a row of numbers: {' '.join(words)[:80]!r}") from None
+        if len(row) != 4 or not all(map(math.isfinite, row)):
+            raise SimError(f"{path}:{number}: expected a period and three finite numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SimError(f"{path} holds no step response")
+    table = np.array(rows)
+    return table[:, 0].astype(int), table[:, 2], table[:, 3]
+
+
 def plot(table, path, title):
+    """The step response over the ideal one, and below it the transistors minus the Butterworth, which is too small
+    to see in the upper panel."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rows = [line.split() for line in table.read_text().split("\n")[1:] if line.strip()]
-    period = [int(row[0]) for row in rows]
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(period, [float(row[3]) for row in rows], color="0.6", linewidth=2, label="ideal 250 Hz Butterworth")
-    axis.plot(period, [float(row[2]) for row in rows], ".", markersize=3, label="vout (transistors)")
-    axis.set_xlabel("clock period after the step")
-    axis.set_ylabel("output step (mV)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    period, vout, ideal = read_step_table(table)
+    figure, (response, difference) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6), dpi=100,
+                                                  gridspec_kw={"height_ratios": [3, 2]})
+    response.plot(period, vout, "o", markersize=3, color="tab:blue", alpha=0.4, label="vout (transistors)")
+    # The Butterworth goes on top, so the points do not hide it.
+    response.plot(period, ideal, color="tab:orange", linewidth=1.2, zorder=3, label="ideal 250 Hz Butterworth")
+    response.set_ylabel("output step (mV)")
+    response.set_title(title, fontsize=9)
+    response.grid(alpha=0.3)
+    response.legend(fontsize=8)
+    difference.axhline(0, color="0.6", linewidth=0.8)
+    difference.plot(period, vout - ideal, ".-", markersize=3, linewidth=0.6, color="tab:blue")
+    difference.set_xlabel("clock period after the step")
+    difference.set_ylabel("transistors minus\nButterworth (mV)")
+    difference.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
+    return vout - ideal
 
 
 def main(argv=None):

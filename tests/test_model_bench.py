@@ -491,3 +491,32 @@ def test_missing_or_garbled_sleep_figure_fails(signoff_run, capsys, log, message
     assert status == 2
     assert message in printed.err
     assert " = " not in printed.out
+
+
+# the response plot
+
+def butterworth_db(frequencies):
+    from scipy import signal
+    _, response = signal.freqz(*signal.butter(2, 250.0, fs=32768.0), worN=frequencies, fs=32768.0)
+    return 20 * np.log10(np.abs(response))
+
+
+def test_response_plot_marks_the_corner_and_1_khz(tmp_path):
+    frequencies = np.geomspace(1.0, 16384.0, 121)
+    marked = model_bench.plot(tmp_path / "response.png", frequencies, butterworth_db(frequencies), "known")
+    assert marked[250.0] == pytest.approx(-3.01, abs=0.02)
+    assert marked[1000.0] == pytest.approx(butterworth_db([1000.0])[0], abs=0.05)
+    assert (tmp_path / "response.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("frequencies, gains, message", [
+    ([1.0, 10.0, 5.0], [0.0, 0.0, -1.0], "must rise"),
+    ([1.0, 10.0, 2000.0], [0.0, math.nan, -30.0], "finite"),
+    ([1.0, 2000.0], [0.0], "2 frequencies and 1 gains"),
+    ([300.0, 2000.0], [-4.0, -30.0], "does not reach 250 Hz"),
+    ([1.0, 500.0], [0.0, -12.0], "does not reach 1000 Hz"),
+])
+def test_garbled_response_fails(tmp_path, frequencies, gains, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.plot(tmp_path / "response.png", frequencies, gains, "garbled")
+    assert not (tmp_path / "response.png").exists()
