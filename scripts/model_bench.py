@@ -331,6 +331,48 @@ def netlist_text():
     return "\n".join(parts)
 
 
+# Every figure of the bench goes under one heading. signoff reads the 'name = number' lines and skips the rest.
+SECTIONS = (
+    ("Capacitor banks of rb_caps, in unit cells", lambda name: name[:-len("_units")] in model.CAPACITORS.values()),
+    ("Op-amps A and B at the preset trim code (loop-gain, slewing and settling runs)",
+     lambda name: name == "preset_code" or re.fullmatch(
+         r"(gain|gb|offset|summing_node)_[ab]_(db|khz|mv|signed_mv|units)|slew_(rise|fall)_v_per_us|settle_time_us",
+         name) is not None),
+    ("Model of the 250 Hz mode", lambda name: name in ("f3db_hz", "atten_1k_db")),
+    ("Model against the transistors after the input step\n"
+     f"step_error_pct is their largest difference over {step_error.AFTER} clock periods, in % of the step. It is not "
+     "the filter's step error against the ideal Butterworth, which make sim prints.",
+     lambda name: name in ("step_mv", "step_error_pct")),
+    ("Sleep mode, op-amps at sleep bias and the model on fclk",
+     lambda name: re.fullmatch(r"(gain_[ab]_sleep_db|gb_[ab]_sleep_khz|summing_node_[ab]_sleep_units|f3db_sleep_hz)",
+                               name) is not None),
+)
+
+
+def report(results, heading):
+    """The printed lines: the heading, then each section's figures as 'name = value'."""
+    placed = {name: next((title for title, holds in SECTIONS if holds(name)), None) for name in results}
+    if stray := [name for name, title in placed.items() if title is None]:
+        raise BenchError(f"no section for {', '.join(stray)}")
+    lines = [heading]
+    for title, _ in SECTIONS:
+        names = [name for name in results if placed[name] == title]
+        if names:
+            lines += ["", title] + [f"{name} = {results[name]:.6g}" for name in names]
+    return lines
+
+
+def signoff_heading():
+    """The corner as signoff gives it to the command."""
+    where = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("CORNER", "PROCESS", "VDD", "TEMP")}
+    if missing := [f"$SIGNOFF_{name}" for name, value in where.items() if not value]:
+        raise BenchError(f"{', '.join(missing)} not set, so the corner is unknown")
+    rc = os.environ.get("SIGNOFF_RES")
+    passives = f", RC {'typical' if rc == 'typ' else rc}" if rc else ""
+    return (f"Model bench at corner {where['CORNER']}: process {where['PROCESS']}{passives}, {where['VDD']} V, "
+            f"{where['TEMP']} C")
+
+
 def plot(path, frequencies, gains, title):
     """The response with the 250 Hz corner, 1 kHz and the -3 dB level marked. Returns the gain (dB) read off the
     curve at each marked frequency."""
@@ -392,9 +434,11 @@ def main(argv=None):
             for path in (header, netlist):
                 if not path.is_file():
                     raise BenchError(f"no file {path}")
+            heading = signoff_heading()
         else:
             rc = kit.conditions(args.corner, args.rc, args.vdd, args.temp)
             title = f"{args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C"
+            heading = f"Model bench at process {args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C"
             folder = ROOT / "build" / "model" / f"{args.corner}_{rc}_{args.vdd:g}V_{args.temp:g}C"
             folder.mkdir(parents=True, exist_ok=True)
             header, netlist = folder / "header.spice", folder / "cells.spice"
@@ -406,15 +450,16 @@ def main(argv=None):
             results, (frequencies, gains) = bench(folder, header, netlist)
             if args.corner is not None:
                 results |= sleep_bench(folder, header, netlist)
+        lines = report(results, heading)
+        if args.corner is not None:
+            picture = ROOT / "build" / "model" / f"response_{folder.name}.png"
+            plot(picture, frequencies, gains, f"redbiquad model response, {title}")
     except (BenchError, model.ModelError, kit.KitError, step_error.MeasureError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 2
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     if args.corner is not None:
-        picture = ROOT / "build" / "model" / f"response_{folder.name}.png"
-        plot(picture, frequencies, gains, f"redbiquad model response, {title}")
         print(f"\nRun time {time.monotonic() - started:.0f} s. Tables in {folder}, plot {picture}")
     return 0
 

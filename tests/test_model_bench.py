@@ -277,6 +277,8 @@ def signoff_run(tmp_path, monkeypatch):
     netlist.write_text((CASES / "model_caps.spice").read_text())
     for name, path in (("DIR", folder), ("HEADER", header), ("NETLIST", netlist)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("RES", "typ"), ("VDD", "1.8"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text('#!/bin/sh\ncase "$2" in\n'
@@ -491,6 +493,50 @@ def test_missing_or_garbled_sleep_figure_fails(signoff_run, capsys, log, message
     assert status == 2
     assert message in printed.err
     assert " = " not in printed.out
+
+
+# the printed report
+
+def test_report_names_the_corner_and_labels_the_agreement(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys)
+    assert status == 0, printed.err
+    lines = printed.out.rstrip("\n").split("\n")
+    assert lines[0] == "Model bench at corner tt: process tt, RC typical, 1.8 V, 27 C"
+    figures = [line.split(" = ")[0] for line in lines if re.fullmatch(r"\w+ = \S+", line)]
+    assert len(figures) == len(set(figures))
+    assert "step_error_pct" in figures and "f3db_hz" in figures
+    # signoff takes any 'name = ...' line as a figure, so the headings hold no '='
+    assert all("=" not in line for line in lines if line.split(" = ")[0] not in figures)
+    section = lines.index("Model against the transistors after the input step")
+    assert lines[section + 1].startswith("step_error_pct is their largest difference over 200 clock periods, in % of "
+                                         "the step.")
+    assert lines[section + 2:section + 4] == [f"{name} = {printed_figures(printed)[name]:.6g}"
+                                              for name in ("step_mv", "step_error_pct")]
+
+
+def test_sleep_report_has_its_own_heading(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys, sleep=True)
+    assert status == 0, printed.err
+    assert "\nSleep mode, op-amps at sleep bias and the model on fclk\n" in printed.out
+    assert "step_error_pct" not in printed.out
+
+
+@pytest.mark.parametrize("name", ["CORNER", "PROCESS", "VDD", "TEMP"])
+def test_bench_without_its_corner_fails_before_any_run(signoff_run, monkeypatch, capsys, name):
+    through_the_filter(signoff_run)
+    monkeypatch.delenv(f"SIGNOFF_{name}")
+    status, printed = run_bench(capsys)
+    assert status == 2
+    assert f"$SIGNOFF_{name} not set" in printed.err
+    assert printed.out == ""
+    assert not list((signoff_run / "run").glob("*.sp"))
+
+
+def test_figure_without_a_section_fails():
+    with pytest.raises(model_bench.BenchError, match="no section for step_error"):
+        model_bench.report({"f3db_hz": 250.0, "step_error": 0.1}, "heading")
 
 
 # the response plot
