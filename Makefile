@@ -11,13 +11,22 @@ COSIM := build/rb_cal_cosim.so
 RTL := rtl/rb_cal_cosim.v rtl/rb_cal.sv
 LAYOUT := build/layout/rb_opamp.gds
 FOLDED := build/layout/rb_opamp_folded.spice
+LVS_REPORT := build/signoff/rb_opamp.extract.rb_opamp/cells/rb_opamp/netgen.out
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_FILES := $(MAGICRC) $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tcl
 
-.PHONY: all build sim sizing model datasheet layout layout-gds layout-png crossings mismatch test pytest signoff clean
+.PHONY: all build kit sim sizing model datasheet layout layout-gds layout-png crossings mismatch test pytest signoff clean
 
 all: build
 
-build: $(COSIM) layout
+build: kit $(COSIM) layout
+
+# Magic reports a wrong PDK_ROOT only as a Tcl error inside the layout script, so the kit's files are checked first.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set. It must name the folder that holds sky130A." >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+		test -f $$file || { echo "make: PDK_ROOT=$(PDK_ROOT) holds no sky130A kit: $$file is missing" >&2; exit 1; }; \
+	done
 
 # vlnggen names the library after the first .v argument, so the wrapper goes first.
 $(COSIM): $(RTL)
@@ -31,15 +40,17 @@ sim: $(COSIM) $(if $(SCHEMATIC),,$(FOLDED))
 		$(if $(STRICT),--strict) $(if $(SCHEMATIC),--schematic)
 
 # Magic can end a failed script without an error code, so the target insists on a fresh GDS.
-layout-gds:
+layout-gds: kit
 	rm -f $(LAYOUT) && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rb_opamp.tcl </dev/null
 	test -s $(LAYOUT)
 
 # The filter benches simulate the extraction with identical parallel units folded into kit devices with m and
-# mult, which takes a third of the run time of one netlist line a drawn device.
+# mult, which takes a third of the run time of one netlist line a drawn device. signoff extract stops on a mismatch
+# and prints only the netlist it wrote on a match, so netgen's verdict is printed from its report.
 layout: layout-gds
 	signoff extract signoff/rb_opamp.toml rb_opamp
+	$(PYTHON) scripts/lvs_result.py $(LVS_REPORT) --cell rb_opamp
 	$(PYTHON) scripts/fold_extracted.py build/extracted/rb_opamp.spice $(FOLDED)
 
 $(FOLDED): layout/rb_opamp.tcl layout/rb_trimdac.tcl circuits/rb_opamp.spice circuits/rb_trimdac.spice \

@@ -277,6 +277,8 @@ def signoff_run(tmp_path, monkeypatch):
     netlist.write_text((CASES / "model_caps.spice").read_text())
     for name, path in (("DIR", folder), ("HEADER", header), ("NETLIST", netlist)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("RES", "typ"), ("VDD", "1.8"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text('#!/bin/sh\ncase "$2" in\n'
@@ -491,3 +493,76 @@ def test_missing_or_garbled_sleep_figure_fails(signoff_run, capsys, log, message
     assert status == 2
     assert message in printed.err
     assert " = " not in printed.out
+
+
+# the printed report
+
+def test_report_names_the_corner_and_labels_the_agreement(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys)
+    assert status == 0, printed.err
+    lines = printed.out.rstrip("\n").split("\n")
+    assert lines[0] == "Model bench at corner tt: process tt, RC typical, 1.8 V, 27 C"
+    figures = [line.split(" = ")[0] for line in lines if re.fullmatch(r"\w+ = \S+", line)]
+    assert len(figures) == len(set(figures))
+    assert "step_error_pct" in figures and "f3db_hz" in figures
+    # signoff takes any 'name = ...' line as a figure, so the headings hold no '='
+    assert all("=" not in line for line in lines if line.split(" = ")[0] not in figures)
+    section = lines.index("Model against the transistors after the input step")
+    assert lines[section + 1].startswith("step_error_pct is their largest difference over 200 clock periods, in % of "
+                                         "the step.")
+    assert lines[section + 2:section + 4] == [f"{name} = {printed_figures(printed)[name]:.6g}"
+                                              for name in ("step_mv", "step_error_pct")]
+
+
+def test_sleep_report_has_its_own_heading(signoff_run, capsys):
+    through_the_filter(signoff_run)
+    status, printed = run_bench(capsys, sleep=True)
+    assert status == 0, printed.err
+    assert "\nSleep mode, op-amps at sleep bias and the model on fclk\n" in printed.out
+    assert "step_error_pct" not in printed.out
+
+
+@pytest.mark.parametrize("name", ["CORNER", "PROCESS", "VDD", "TEMP"])
+def test_bench_without_its_corner_fails_before_any_run(signoff_run, monkeypatch, capsys, name):
+    through_the_filter(signoff_run)
+    monkeypatch.delenv(f"SIGNOFF_{name}")
+    status, printed = run_bench(capsys)
+    assert status == 2
+    assert f"$SIGNOFF_{name} not set" in printed.err
+    assert printed.out == ""
+    assert not list((signoff_run / "run").glob("*.sp"))
+
+
+def test_figure_without_a_section_fails():
+    with pytest.raises(model_bench.BenchError, match="no section for step_error"):
+        model_bench.report({"f3db_hz": 250.0, "step_error": 0.1}, "heading")
+
+
+# the response plot
+
+def butterworth_db(frequencies):
+    from scipy import signal
+    _, response = signal.freqz(*signal.butter(2, 250.0, fs=32768.0), worN=frequencies, fs=32768.0)
+    return 20 * np.log10(np.abs(response))
+
+
+def test_response_plot_marks_the_corner_and_1_khz(tmp_path):
+    frequencies = np.geomspace(1.0, 16384.0, 121)
+    marked = model_bench.plot(tmp_path / "response.png", frequencies, butterworth_db(frequencies), "known")
+    assert marked[250.0] == pytest.approx(-3.01, abs=0.02)
+    assert marked[1000.0] == pytest.approx(butterworth_db([1000.0])[0], abs=0.05)
+    assert (tmp_path / "response.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("frequencies, gains, message", [
+    ([1.0, 10.0, 5.0], [0.0, 0.0, -1.0], "must rise"),
+    ([1.0, 10.0, 2000.0], [0.0, math.nan, -30.0], "finite"),
+    ([1.0, 2000.0], [0.0], "2 frequencies and 1 gains"),
+    ([300.0, 2000.0], [-4.0, -30.0], "does not reach 250 Hz"),
+    ([1.0, 500.0], [0.0, -12.0], "does not reach 1000 Hz"),
+])
+def test_garbled_response_fails(tmp_path, frequencies, gains, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.plot(tmp_path / "response.png", frequencies, gains, "garbled")
+    assert not (tmp_path / "response.png").exists()
