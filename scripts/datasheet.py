@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 import model
+import model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_FIRST = "run `make signoff` (or `make test`) first"
@@ -255,25 +256,10 @@ def plot_step(table, path):
 
 
 def plot_response(table, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.semilogx(table["frequency_hz"], table["gain_db"])
-    axis.axhline(-3, color="0.5", linewidth=0.8, linestyle="--")
-    axis.text(table["frequency_hz"][0], -2.5, "-3 dB", fontsize=7, color="0.4", va="bottom")
-    for frequency, label in ((250, "250 Hz"), (1000, "1 kHz")):
-        axis.axvline(frequency, color="0.5", linewidth=0.8, linestyle=":")
-        axis.text(frequency * 1.05, -57, label, fontsize=7, color="0.4")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_ylim(-60, 5)
-    axis.set_title("Frequency response at tt (model)", fontsize=9)
-    axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    try:
+        model_bench.plot(path, table["frequency_hz"], table["gain_db"], "Frequency response at tt (model)")
+    except model_bench.BenchError as problem:
+        raise DatasheetError(f"response plot: {problem}") from None
 
 
 def command_figures(path):

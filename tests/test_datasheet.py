@@ -171,3 +171,5 @@ def test_plots_are_written(tmp_path):
     datasheet.plot_response(response, tmp_path / "response.png")
     for name in ("step.png", "response.png"):
         assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(datasheet.DatasheetError, match="does not reach 1000 Hz"):
+        datasheet.plot_response({"frequency_hz": [10.0, 500.0], "gain_db": [0.0, -10.0]}, tmp_path / "short.png")
