@@ -52,7 +52,8 @@ crossings of the specification's ranges). Both are in doc/records/ with the nume
 ![Step response at tt](doc/step_tt.png)
 
 The plot is written by `make sim` at tt (1.8 V, 27 C, op-amps extracted) and copied here, with the step error of
-that run in its title. Most of the step error is the loop's own departure from the bilinear Butterworth, which ideal
+that run in its title. The upper panel has the transistor samples with the ideal Butterworth drawn over them, and
+the lower one the transistors minus the Butterworth. Most of the step error is the loop's own departure from the bilinear Butterworth, which ideal
 capacitors and op-amps show too (design notes, section Filter).
 
 ## Op-amp sizing
@@ -72,8 +73,10 @@ and opamp_pm_sleep at every corner on its extracted layout, on less than 1 uA wi
 The drawn core is one op-amp with its trim DAC, with the input pair in common centroid and
 each bit of the DAC point-symmetric about the centre of one unit array. `make layout` draws it in Magic from the
 kit's device generators (layout/rb_opamp.tcl and layout/rb_trimdac.tcl), runs LVS and extraction through
-`signoff extract`, and folds the extracted netlist into kit devices with m and mult for the filter benches. The
-design notes describe the arrangement, the extraction and the crossings record.
+`signoff extract`, prints netgen's verdict (for example `LVS of rb_opamp: netgen says 'Circuits match
+uniquely.'`), and folds the extracted netlist into kit devices with m and mult for the filter benches. A mismatch
+stops `signoff extract` before that line. The design notes describe the arrangement, the extraction and the
+crossings record.
 
 ![The drawn core, op-amp above and trim DAC below](doc/rb_opamp_layout.png)
 
@@ -97,10 +100,13 @@ CORNER=ss VDD=1.62 TEMP=0` is the sign-off corner ss_cold. The op-amps are the f
 as in sign-off, unless SCHEMATIC=1 is given, and STRICT=1 runs the strict numerical reference (xtrtol 7).
 `make sizing` takes the same CORNER, RC, VDD and TEMP and reads the op-amp's schematic. `make model` takes them too
 and runs sign-off's model bench at that corner (the op-amp's block runs, the real-number model, and the filter at
-preset trim codes against it, about 2.5 minutes), prints its figures and plots the model's frequency response to
-build/model/. `make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with
-ngspice's vlnggen and Verilator, and the layout (`make layout`). `make layout-png` redraws the layout plot, and
-`make datasheet` writes doc/datasheet.md with its step and frequency-response plots from the last `signoff run`
+preset trim codes against it, about 3.5 minutes). It prints its figures under a heading that names the corner,
+where step_error_pct is the model against the transistors in % of the step (row model_agreement), not the filter's
+step error, and it plots the model's frequency response with 250 Hz, 1 kHz and -3 dB marked to build/model/.
+`make build` builds the co-simulation library of the calibration logic (build/rb_cal_cosim.so) with ngspice's
+vlnggen and Verilator, and the layout (`make layout`). Both first check that PDK_ROOT holds the sky130A kit's
+Magic files, and stop with a message that names PDK_ROOT and the missing file if it does not. `make layout-png` redraws the layout plot, and
+`make datasheet` writes doc/datasheet.md with its step and frequency-response plots from the last `make signoff`
 and the records. The sleep mode has a bench of its own, which runs the filter through both mode changes (`signoff
 sim signoff/redbiquad.toml sleep --corner tt`, about 9 minutes), and the op-amp benches and the trim bench take
 the parameter sleep (`--at sleep=1`).
@@ -130,7 +136,7 @@ bench's run folder.
 | benches/ | ngspice testbenches (rig.inc holds the sources, the filter, its next stage and the logic), and the crossings configuration |
 | rtl/ | rb_cal, the calibration search, and its d_cosim wrapper |
 | flow/ | the OpenROAD flow's configuration and constraints of rb_cal, and the post-route timing session |
-| scripts/ | the step-error and worst-op-amp measurements, the real-number model and its bench, the noise estimate, `make sim`, `make sizing`, the folding of the extraction, the logic's bench and flow, the layout plot, the record writers and the datasheet |
+| scripts/ | the step-error and worst-op-amp measurements, the real-number model and its bench, the noise estimate, `make sim`, `make sizing`, the folding of the extraction and the LVS verdict of `make layout`, the logic's bench and flow, the layout plot, the record writers and the datasheet |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests, their input cases, the planted faults and the logic's cycle testbench |
 | doc/ | design notes, the design review's cases, design failures, the step plot from `make sim`, the layout plot and the trim code histogram |
