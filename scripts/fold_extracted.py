@@ -84,7 +84,9 @@ class Transistor:
             raise FoldError(f"transistor {name} has m={parameters['m']}, not a whole count")
 
     def is_dummy(self):
-        return self.drain.lower() == self.gate.lower() == self.source.lower()
+        # A shorted device on a signal net stays: it loads that net, and Magic may have put the net's whole
+        # junction area on it.
+        return self.drain.lower() == self.gate.lower() == self.source.lower() == self.body.lower()
 
     def key(self):
         others = tuple(sorted((key, value.lower()) for key, value in self.parameters.items()

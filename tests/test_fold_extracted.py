@@ -101,6 +101,18 @@ def test_dummies_dropped_and_mos_capacitor_kept(tmp_path):
     assert "X13" not in devices
 
 
+def test_shorted_device_on_a_signal_net_is_kept(tmp_path):
+    result, text = fold("fold_signal_dummy.spice", tmp_path)
+    devices = instances(text)
+    assert "X3" not in devices and "X4" not in devices
+    # the pair's end dummies carry the junction area that Magic gave x and y
+    assert devices["X0"] == ("X0 x x x vss sky130_fd_pr__nfet_01v8 ad=0.76125 pd=5.685 as=2.9 ps=23.2 "
+                             "w=3.5 l=3.5 m=2 mult=2")
+    assert devices["X2"].split()[1:5] == ["y", "y", "y", "vss"]
+    assert result.stdout.strip() == ("fold_extracted: 6 transistors read, 4 written, 1 dropped as dummies, "
+                                     "1 capacitors kept with 1.000 fF")
+
+
 def test_capacitors_resistors_and_mim_kept(tmp_path):
     source = (CASES / "fold_units.spice").read_text()
     _, text = fold("fold_units.spice", tmp_path)
