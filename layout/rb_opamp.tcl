@@ -155,9 +155,9 @@ foreach side {-1 1} {
 }
 
 # bias drains and sources: a metal2 column on each strip
-# sources go down to the bottom dummies, out to a metal3 bus above the ring, tail up to the pair
+# sources go down to the bottom dummies, drains out to a metal3 bus above the ring, tail up to the pair
 set out_bus_y 9.7
-set tail_via_y 10.8
+set tail_y 10.4
 for {set j 0} {$j <= 16} {incr j} {
     set x [expr {($j - 8) * $bias_pitch}]
     for {set r 0} {$r < 5} {incr r} {
@@ -167,8 +167,7 @@ for {set j 0} {$j <= 16} {incr j} {
         vwire m2 $x [expr {-$dummy_y}] $bias_top 0.3
         via1 $x [expr {-$dummy_y}]
     } elseif {$j == 8} {
-        vwire m2 $x $bias_bottom $tail_via_y 0.3
-        via2 $x $tail_via_y
+        vwire m2 $x $bias_bottom $tail_y 0.3
     } else {
         vwire m2 $x $bias_bottom $out_bus_y 0.3
         via2 $x $out_bus_y
@@ -176,27 +175,41 @@ for {set j 0} {$j <= 16} {incr j} {
 }
 
 # input pair: rows ABBA over BAAB, A = M1 (x, inn), B = M2 (y, inp), w=3.5 l=3.5 fingers
-set pair_y 17.6
+# Each row is one generator of six fingers, so the end fingers are dummies at the pair's own pitch on the
+# row's diffusion. They share a strip with a drain, so their gate, drain and source all go on that drain (x in
+# the top row, y in the bottom) and LVS drops them as shorted dummies. A dummy gate on vss would leave an off
+# device on x or y that LVS counts.
+# The wiring is drawn point-symmetric about the centre of the pair with x and y, inn and inp swapped, so each
+# half sees the same coupling.
+set pair_y 18.4
 set pair_pitch 3.79
 set pair_row 2.94
 set top_row [expr {$pair_y + $pair_row}]
 set bottom_row [expr {$pair_y - $pair_row}]
-set pair_dummy_x [expr {2 * $pair_pitch + 2.7}]
-place [nfet w 3.5 l 3.5 nf 4 m 1] pair_top 0 $top_row
-place [nfet w 3.5 l 3.5 nf 4 m 1] pair_bottom 0 $bottom_row
+set pair_end [expr {3 * $pair_pitch}]
+place [nfet w 3.5 l 3.5 nf 6 m 1] pair_top 0 $top_row
+place [nfet w 3.5 l 3.5 nf 6 m 1] pair_bottom 0 $bottom_row
+
+# pair dummies: a metal1 strap from the drain strip across to the outer strip, which meets both gate contacts
+# The straps stay narrow, because metal1 over 3 um wide needs 0.28 um to the last unit's gate contact.
 foreach side {-1 1} {
-    foreach row [list $top_row $bottom_row] name {top bottom} {
-        place [nfet w 3.5 l 3.5 nf 1 m 1] pair_dummy_${name}_$side [expr {$side * $pair_dummy_x}] $row
+    foreach row [list $top_row $bottom_row] {
+        rect m1 [expr {$side * (2 * $pair_pitch - 0.115)}] [expr {$row - 0.2}] \
+            [expr {$side * ($pair_end + 0.115)}] [expr {$row + 0.2}]
+        foreach sign {-1 1} {
+            rect m1 [expr {$side * ($pair_end - 0.4)}] [expr {$row + $sign * 1.6}] \
+                [expr {$side * ($pair_end + 0.115)}] [expr {$row + $sign * 2.14}]
+        }
     }
-    rect m1 [expr {$side * ($pair_dummy_x - 2.01)}] [expr {$bottom_row - 2.14}] \
-        [expr {$side * ($pair_dummy_x + 2.01)}] [expr {$top_row + 2.14}]
 }
 
-# pair gates: inn and inp lines in the channel between the rows
+# pair gates: inn and inp lines in the channel between the rows, inn entering from the left, inp from the right
 set inn_y [expr {$pair_y + 0.35}]
 set inp_y [expr {$pair_y - 0.35}]
-hwire m2 -16 7 $inn_y 0.32
-hwire m2 -16 7 $inp_y 0.32
+set gate_end 14.5
+set gate_reach [expr {1.5 * $pair_pitch - 0.8 + 0.16}]
+hwire m2 [expr {-$gate_end}] $gate_reach $inn_y 0.32
+hwire m2 [expr {-$gate_reach}] $gate_end $inp_y 0.32
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $pair_pitch}]
     set line [expr {$i == 0 || $i == 3 ? $inn_y : $inp_y}]
@@ -207,44 +220,51 @@ for {set i 0} {$i < 4} {incr i} {
     via1 [expr {$x + 0.8}] $line
 }
 
-# pair drains and sources: three metal2 tracks over each row, x and y leave to the sides
+# pair drains: metal2 up from the top row and down from the bottom row along their own strips, clear of every
+# gate, to metal3 collectors outside the rows
+# The outer drains (x above, y below) take the nearer collector and the middle drain the farther one. x joins
+# its spine at the left and y at the right.
 set side_x 13
-set x_top [expr {$top_row + 1.1}]
-set y_top [expr {$top_row - 1.1}]
-set x_bottom [expr {$bottom_row + 1.1}]
-set y_bottom [expr {$bottom_row - 1.1}]
-hwire m2 [expr {-$side_x}] [expr {2 * $pair_pitch + 0.16}] $x_top 0.4
-hwire m2 -0.16 $side_x $y_top 0.4
-hwire m2 [expr {-$side_x}] 0.16 $x_bottom 0.4
-hwire m2 [expr {-2 * $pair_pitch - 0.16}] $side_x $y_bottom 0.4
-foreach j {0 4} {
-    via1 [expr {($j - 2) * $pair_pitch}] $x_top
-    via1 [expr {($j - 2) * $pair_pitch}] $y_bottom
+set near [expr {$pair_row + 2.9}]
+set far [expr {$pair_row + 4.5}]
+foreach sign {1 -1} {
+    set row [expr {$pair_y + $sign * $pair_row}]
+    foreach x [list [expr {-2 * $pair_pitch}] 0 [expr {2 * $pair_pitch}]] {
+        set to [expr {$pair_y + $sign * ($x == 0 ? $far : $near)}]
+        via1 $x [expr {$row + $sign * 1.3}]
+        vwire m2 $x [expr {$row + $sign * 1.3}] $to 0.28
+        via2 $x $to
+    }
+    hwire m3 [expr {-$sign * $side_x}] [expr {$sign * 2 * $pair_pitch}] [expr {$pair_y + $sign * $near}] 0.4
+    hwire m3 [expr {$sign * $side_x}] 0 [expr {$pair_y + $sign * $far}] 0.4
 }
-via1 0 $y_top
-via1 0 $x_bottom
 
-# the shared source strip: tail track of each row, joined on metal3 and taken down to M5
-foreach row [list $top_row $bottom_row] {
-    hwire m2 [expr {-$pair_pitch - 0.16}] [expr {$pair_pitch + 0.16}] $row 0.4
-    via1 [expr {-$pair_pitch}] $row
-    via1 $pair_pitch $row
-    via2 0 $row
+# tail: the source strips of both rows joined on metal3 across the channel, then down on metal2 to M5
+# Each riser runs on through the top row's collectors too, so x and y cross the tail equally often.
+set tail_top [expr {2 * $pair_y - $tail_y}]
+foreach x [list [expr {-$pair_pitch}] $pair_pitch] {
+    via1 $x $top_row
+    via1 $x $bottom_row
+    via2 $x [expr {$top_row - 2.0}]
+    via2 $x [expr {$bottom_row + 2.0}]
+    vwire m3 $x [expr {$bottom_row + 2.0}] [expr {$top_row - 2.0}] 0.3
+    vwire m2 $x [expr {$top_row - 2.0}] $tail_top 0.28
+    vwire m2 $x $tail_y [expr {$bottom_row + 2.0}] 0.28
 }
-vwire m3 0 $tail_via_y $top_row 0.5
+hwire m2 [expr {-$pair_pitch - 0.14}] [expr {$pair_pitch + 0.14}] $tail_y 0.3
 
-# pair ring, tied to its dummies and to the bias ring
+# pair ring, tied to the bias ring
 set pair_ring_x 14
 set pair_ring_y 5.9
 tap_ring [expr {-$pair_ring_x}] [expr {$pair_y - $pair_ring_y}] $pair_ring_x [expr {$pair_y + $pair_ring_y}] psd psc
 foreach side {-1 1} {
-    rect m1 [expr {$side * ($pair_dummy_x + 1.9)}] [expr {$pair_y - 0.3}] \
-        [expr {$side * ($pair_ring_x + 0.1)}] [expr {$pair_y + 0.3}]
     rect m1 [expr {$side * 11.7}] $bias_ring_y [expr {$side * 12.3}] [expr {$pair_y - $pair_ring_y}]
 }
 
 # mirror: M3 and M4 w=5 l=2 as fingers ABBA (A = M3), dummies at the ends, all gates on x
-set mirror_y 29
+# Its n-well keeps 5.3 um from the pair's gates, with its lower edge straight across above the top row, so
+# every finger of a row sees the well at one distance and the two halves alike.
+set mirror_y [expr {$top_row + 2.19 + 5.3 + 4.2}]
 set mirror_pitch 2.29
 set mirror_gate [expr {$mirror_y - 2.82}]
 set mirror_dummy_x 6.4
@@ -314,11 +334,7 @@ rect m1 [expr {$mirror_ring_x - 0.3}] [expr {$mirror_y + $mirror_ring_y}] [expr 
 rect m1 [expr {$mirror_ring_x - 0.3}] [expr {$m6_y - 0.3}] [expr {$m6_x - $m6_ring_x}] [expr {$m6_y + 0.3}]
 
 # summing nodes: x on metal3 at the left of the pair, y at the right
-via2 [expr {-$side_x}] $x_top
-via2 [expr {-$side_x}] $x_bottom
 via2 [expr {-$side_x}] $mx_track
-via2 $side_x $y_top
-via2 $side_x $y_bottom
 via2 $side_x $my_track
 via2 $side_x $m6_gate
 vwire m3 [expr {-$side_x}] 11.0 $mx_track 0.5
@@ -423,8 +439,8 @@ foreach net {t0 t1 t2 t3 t4 t5 rnd} {
 }
 
 # ports
-pin inn m2 -15.5 $inn_y
-pin inp m2 -15.5 $inp_y
+pin inn m2 [expr {0.2 - $gate_end}] $inn_y
+pin inp m2 [expr {$gate_end - 0.2}] $inp_y
 pin out m3 $out_x 30
 pin vbn m3 $vbn_x -4
 pin vdd m3 $vdd_x 20
