@@ -491,8 +491,8 @@ layout`` writes build/layout/rb_opamp.gds, runs signoff's LVS and extraction, an
    * - Group
      - Drawn as
    * - M1, M2
-     - four fingers each of W=3.5 L=3.5 in two rows, ABBA over BAAB, dummies at the ends of each row, one
-       source strip to the tail
+     - four fingers each of W=3.5 L=3.5 in two rows, ABBA over BAAB, each row one six-finger generator whose
+       end fingers are dummies, the wiring point-symmetric about the pair's centre
    * - M3, M4
      - interdigitated fingers with end dummies, in an n-well with its tap ring
    * - M5, M7
@@ -509,7 +509,33 @@ layout`` writes build/layout/rb_opamp.gds, runs signoff's LVS and extraction, an
    * - switches
      - one slice a bit (inverter, then the steering pair on its shared sink node) under the array
 
-Every dummy sits on its own diffusion with drain, gate and source on its rail, so LVS drops it. The sink nets s0
+Every dummy but the pair's sits on its own diffusion with drain, gate and source on its rail, so LVS drops it.
+The pair's dummies sit at the rows' own 0.29 um gate spacing, where no diffusion break fits, so each shares the
+end strip of its row. That strip is a drain (x in the top row, y in the bottom one), and the dummy's gate, drain
+and source are tied to it, so LVS drops it too. Its gate capacitance on x or y costs about 1 deg of phase margin.
+The drains leave on metal2 along their own strips to metal3 collectors above and below the rows, the tail
+crosses between the rows on metal3, inn enters from the left and inp from the right, and every wire of the pair
+has its mirror image about the pair's centre with x and y and inn and inp exchanged. The mirror's n-well has a
+straight lower edge 5.3 um from the top row's gates. The extracted coupling of the inputs to the drains then
+matches within a few per cent:
+
+.. list-table:: Extracted wiring capacitance of the pair (fF), ``python3 scripts/coupling.py build/extracted/rb_opamp.spice`` after ``make layout``
+   :header-rows: 1
+
+   * - inn-x
+     - inp-y
+     - inn-y
+     - inp-x
+     - inn-inp
+     - x-y
+   * - 2.19
+     - 2.21
+     - 0.49
+     - 0.50
+     - 3.15
+     - 3.58
+
+The sink nets s0
 to s5 run down the columns on metal3 with 1.5 um between tracks, and s5 runs between two vss shields. This
 matters more than it looks: the steering switches are in deep triode, so every fF on a sink net sits on the
 mirror node x or the first-stage output y, and capacitance between the x side and the y side costs about three
@@ -537,20 +563,21 @@ the summing-node copy through the fb switch. Rows reset_pm_a and reset_pm_b hold
 gives the figures of both modes). The reset loop keeps more margin than the integrating ones because the other
 capacitors sit on vcm behind open switches.
 
-The extraction adds 911 fF of wiring. The phase margin of op-amp A falls from 64.6, 66.8 and 63.1 deg on the
-schematic to 60.7, 63.2 and 58.9 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
-83.5 dB at tt (``signoff sim`` of bench opamp_ac, with and without ``--schematic``). Before the switched banks of
-the sleep mode went on the summing nodes the extraction read 62.8, 65.3 and 60.9 deg.
+The extraction adds 915 fF of wiring. The phase margin of op-amp A falls from 64.6, 66.8 and 63.1 deg on the
+schematic to 59.0, 61.4 and 57.3 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
+83.5 dB at tt (``signoff sim signoff/rb_opamp.toml opamp_ac``, with and without ``--schematic``). The design
+failures, section Layout of the core, give how each revision of the drawing moved it.
 
 Extraction
 ----------
 
-Magic writes one netlist line a drawn device, which makes each op-amp 324 transistors instead of 46 and a
+Magic writes one netlist line a drawn device, which makes each op-amp 322 transistors instead of 46 and a
 filter run about 2.7 times longer. The filter benches therefore simulate our own netlist,
 build/layout/rb_opamp_folded.spice, which scripts/fold_extracted.py writes from signoff's extraction. It merges
 identical parallel units (same model, W, L, gate and body, and the same two nets on drain and source) into one
 kit device with m and mult, which is the schematic's own convention, so each group draws the mismatch of its
-summed current. It drops shorted dummies and keeps every capacitor. signoff holds that netlist to the schematic
+summed current. It drops a dummy whose drain, gate and source sit on its body or on a supply rail, and keeps
+every other device, the pair's dummies on x and y among them, and every capacitor. signoff holds that netlist to the schematic
 and to Magic's capacitance. The configuration signoff/rb_opamp.toml judges the drawn core on Magic's own
 extraction.
 

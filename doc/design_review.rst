@@ -242,3 +242,48 @@ revision as they then stood.
        bench takes each summing node from that reading.
      - opamp_ac and the model bench (summing_node_a_units, summing_node_b_units); tests/test_model.py and
        tests/test_model_bench.py.
+
+The landing with every binding row met was read again against its circuits, its drawn core, its scripts and its
+documents, and tried as a new user would meet it. The cases below held for that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - The design notes said that Rz keeps the zero in the left half-plane at ff_hot, but gm6 Rz is 0.98 there
+       (gm6 12.0 uS, Rz 81.75 kOhm at res low and 70 C), so the zero is in the right half-plane near 100 MHz.
+     - minor
+     - The notes and the comment beside Rz say so. Rz is kept, because the zero sits 500 times above the
+       unity-gain frequency and costs about 0.1 deg.
+     - ``make sizing CORNER=ff RC=low VDD=1.98 TEMP=70``; row ``opamp_pm`` at ff_hot.
+   * - scripts/fold_extracted.py dropped every device whose drain, gate and source share a net, whatever its
+       body, so ``X0 x x x vss nfet`` lost its gate and junction capacitance on x.
+     - minor
+     - A device is dropped only when that net is its body or a supply rail.
+     - tests/test_fold_extracted.py with tests/cases/fold_shorted.spice and fold_signal_dummy.spice.
+   * - The drawn pair was not mirror-symmetric: dummies 1.1 um from the last gate against a 0.29 um gate
+       spacing, the mirror's n-well nearer one row, metal2 drain tracks over the channels, and inn-x 1.94 fF
+       against inp-y 1.77 fF, inn-y 0.77 fF against inp-x 1.10 fF.
+     - minor
+     - The pair is redrawn with its dummies at the rows' pitch, tied to the row's end drain, the drains along
+       their own strips, the wiring point-symmetric, and the well 5.3 um from the gates. It costs about
+       1.7 deg of phase margin.
+     - ``lvs`` and ``drc`` in signoff/rb_opamp.toml; rows ``opamp_pm`` and ``opamp_pm_sleep``; the coupling
+       table of the design notes, section Layout of the core.
+   * - The datasheet named the commit checked out when it was written, not the one whose sign-off run it
+       read, and some figures of the README disagreed with their runs or with each other.
+     - minor
+     - ``make signoff`` writes the revision that it runs beside the reports, and the datasheet reads it from
+       there. The README gives no row figures and points to the datasheet.
+     - tests/test_datasheet.py (revision read, garbled and missing).
+   * - Tried as a new user: step_error.py ended in a traceback on a failed step time, a wrong PDK_ROOT failed
+       inside Magic without naming PDK_ROOT, ``make model`` printed bare figures with no corner and a name
+       that reads as the filter's step error, and ``make layout`` printed no LVS result.
+     - minor
+     - Each now says what it read and what is wrong, or names the corner, the figure's meaning and netgen's
+       verdict.
+     - tests/test_step_error.py, tests/test_makefile.py, tests/test_model_bench.py, tests/test_lvs_result.py.

@@ -128,6 +128,23 @@ Phase margin 52.0, 56.2 and 50.2 deg on the first extraction (tt, ss_cold, ff_ho
    (``signoff run signoff/rb_opamp.toml``, extracted). With the bench's load switches then made rb_tgate, it
    reads 59.8, 62.5 and 58.0 deg.
 
+Input pair drawn without mirror symmetry
+   The first drawn pair had its end dummies on their own diffusion about 1.1 um from the last gate, against the
+   0.29 um gate spacing inside the rows, so the outer fingers saw a different neighbourhood. Its inn and inp
+   stubs were not mirrored, the metal2 drain tracks ran over the channels, and the mirror's n-well was nearer
+   the top row than the bottom one. The extraction showed it: inn-x 1.94 fF against inp-y 1.77 fF, and inn-y
+   0.77 fF against inp-x 1.10 fF. Each row is now one six-finger generator, ABBA over BAAB with a dummy at each
+   end at the rows' own pitch. A 0.29 um gap leaves no room for a diffusion break, so each dummy shares the end
+   strip, which is a drain (x in the top row, y in the bottom one), and its gate, drain and source are tied to
+   that net, where LVS drops it. The drains leave along their own strips, never over a gate, inn enters from the
+   left and inp from the right, the wiring is point-symmetric about the pair's centre, and the n-well's lower
+   edge is a straight line 5.3 um from the top row's gates. inn-x and inp-y now read 2.19 and 2.21 fF, and inn-y
+   and inp-x 0.49 and 0.50 fF (``python3 scripts/coupling.py build/extracted/rb_opamp.spice`` after ``make
+   layout``). The cost is phase margin: 59.0, 61.4 and 57.3 deg against 60.7, 63.2 and 58.9 deg before (tt,
+   ss_cold, ff_hot, ``signoff sim signoff/rb_opamp.toml opamp_ac``, extracted). About 1 deg of it is the
+   dummies' gate capacitance on x and y (60.05 deg at tt with their gates moved to vss in a copy of the
+   extracted deck), and the rest is the new wiring, x-y having grown from 2.2 to 3.6 fF.
+
 Filter run 2.7 times longer on Magic's extraction
    With the drawn core, one filter run at tt took 596 s against 221 s on the schematic (``signoff sim``, one
    run each, same machine, other jobs running). Magic writes one netlist line a drawn device, 324 for each
