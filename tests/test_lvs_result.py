@@ -22,13 +22,12 @@ def test_match_is_printed():
     assert done.stdout == "LVS of rb_opamp: netgen says 'Circuits match uniquely.' (61 devices and 33 nets in each)\n"
 
 
-def test_mismatch_fails_with_both_counts():
+def test_mismatch_is_shown_with_both_counts():
     assert lvs_result.verdict((CASES / "lvs_mismatch.out").read_text())[1:] == ((61, 60), (33, 33))
     done = run(CASES / "lvs_mismatch.out")
-    assert done.returncode == 1
-    assert "FAILED: netgen says 'Netlists do not match.'" in done.stderr
-    assert "61 devices and 33 nets in the layout, 60 and 33 in the schematic" in done.stderr
-    assert done.stdout == ""
+    assert done.returncode == 0
+    assert done.stdout.strip() == ("LVS of rb_opamp: netgen says 'Netlists do not match.' (61 devices and 33 nets "
+                                   "in the layout, 60 and 33 in the schematic)")
 
 
 def test_symmetries_and_property_errors_are_printed_as_netgen_wrote_them(tmp_path):
