@@ -158,7 +158,7 @@ def main(argv=None):
         step_error.write_table(folder / "step.txt", inputs, outputs)
         where = "op-amps extracted" if netlist == "extracted" else "schematic"
         plot(folder / "step.txt", folder / "step.png",
-             f"redbiquad step response, {args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C ({where}), "
+             f"redbiquad step response, {args.corner}, RC {rc}, {args.vdd:g} V, {args.temp:g} C ({where})\n"
              f"step error {error:.2f}%")
     except (kit.KitError, SimError, step_error.MeasureError) as problem:
         print(f"make sim: {problem}", file=sys.stderr)
