@@ -4,6 +4,7 @@ VDD ?= 1.8
 TEMP ?= 27
 RC ?=
 SCHEMATIC ?=
+SLEEP ?=
 PYTHON ?= python3
 STRICT ?=
 
@@ -37,7 +38,7 @@ $(COSIM): $(RTL)
 # The op-amps are the folded extraction of the drawn core, as in sign-off, unless SCHEMATIC is set.
 sim: $(COSIM) $(if $(SCHEMATIC),,$(FOLDED))
 	$(PYTHON) scripts/sim.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP) \
-		$(if $(STRICT),--strict) $(if $(SCHEMATIC),--schematic)
+		$(if $(STRICT),--strict) $(if $(SCHEMATIC),--schematic) $(if $(SLEEP),--sleep)
 
 # Magic can end a failed script without an error code, so the target insists on a fresh GDS.
 layout-gds: kit
@@ -90,7 +91,7 @@ mismatch: build
 # The model bench of sign-off at one corner: block runs, the model, and the model against the filter at the
 # preset trim codes. The response plot goes to build/model/.
 model: $(FOLDED)
-	$(PYTHON) scripts/model_bench.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP)
+	$(PYTHON) scripts/model_bench.py --corner $(CORNER) --rc "$(RC)" --vdd $(VDD) --temp $(TEMP) $(if $(SLEEP),--sleep)
 
 # The datasheet and its two plots are generated from the last signoff run and the records, and committed.
 datasheet:

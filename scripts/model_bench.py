@@ -24,6 +24,8 @@ CELLS = ("rb_opamp", "rb_bias", "rb_latch", "rb_phases", "rb_tgate", "rb_caps", 
 # The code that the search finds for both op-amps at tt.
 PRESET_CODE = 29
 ATTENUATION_HZ = 1000.0
+# The sleep corner stands to 40 Hz as 1 kHz to 250 Hz.
+SLEEP_ATTENUATION_HZ = 160.0
 INCLUDE = re.compile(r"(?m)^\.include[ \t]+\.\./circuits/(\w+)\.spice[ \t]*\n?")
 LOCAL_INCLUDE = re.compile(r"(?m)^\.include[ \t]+([\w.-]+)[ \t]*$")
 BIQUAD = ROOT / "circuits" / "rb_biquad.spice"
@@ -315,7 +317,8 @@ def sleep_bench(folder, header, netlist, code=PRESET_CODE):
         results[f"summing_node_{name}_sleep_units"] = amp.parasitic
     results["preset_code"] = code
     results["f3db_sleep_hz"] = model.corner_hz(caps, amp_a, amp_b, model.fclk_hz(sleep=True))
-    return results
+    response = write_response(Path(folder) / "model_response_sleep.txt", caps, amp_a, amp_b, model.fclk_hz(sleep=True))
+    return results, response
 
 
 def netlist_text():
@@ -373,9 +376,10 @@ def signoff_heading():
             f"{where['TEMP']} C")
 
 
-def plot(path, frequencies, gains, title):
-    """The response with the 250 Hz corner, 1 kHz and the -3 dB level marked. Returns the gain (dB) read off the
-    curve at each marked frequency."""
+def plot(path, frequencies, gains, title, marks=(step_error.FILTER.corner_hz, ATTENUATION_HZ),
+         clock_hz=model.CLOCK_HZ):
+    """The response with the corner, the attenuation frequency and the -3 dB level marked. Returns the gain (dB)
+    read off the curve at each marked frequency."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -387,7 +391,7 @@ def plot(path, frequencies, gains, title):
             and frequencies[0] > 0):
         raise BenchError("the response's frequencies must rise from above 0 Hz, and every gain must be finite")
     marked = {}
-    for frequency in (step_error.FILTER.corner_hz, ATTENUATION_HZ):
+    for frequency in marks:
         if not frequencies[0] <= frequency <= frequencies[-1]:
             raise BenchError(f"the response does not reach {frequency:g} Hz")
         marked[frequency] = float(np.interp(math.log(frequency), np.log(frequencies), gains))
@@ -401,7 +405,7 @@ def plot(path, frequencies, gains, title):
         where = f"{frequency / 1e3:g} kHz" if frequency >= 1e3 else f"{frequency:g} Hz"
         axis.annotate(f"{gain:.1f} dB at {where}", (frequency, gain), xytext=(5, 5),
                       textcoords="offset points", fontsize=7)
-    axis.set_xlim(1, model.CLOCK_HZ / 2)
+    axis.set_xlim(1, clock_hz / 2)
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
@@ -421,8 +425,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--sleep", action="store_true",
-                        help="under signoff, the sleep mode's corner alone (bench model_sleep); with --corner both "
-                             "modes run")
+                        help="the sleep mode's corner alone (bench model_sleep under signoff); without it, "
+                             "--corner runs both modes and signoff the 250 Hz mode")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -444,16 +448,19 @@ def main(argv=None):
             header, netlist = folder / "header.spice", folder / "cells.spice"
             header.write_text(f"{kit.header(args.corner, rc)}.temp {args.temp:g}\n.param vdd={args.vdd:g}\n")
             netlist.write_text(netlist_text())
-        if args.corner is None and args.sleep:
-            results = sleep_bench(folder, header, netlist)
+        if args.sleep:
+            results, (frequencies, gains) = sleep_bench(folder, header, netlist)
+            marks, clock_hz = (step_error.SLEEP.corner_hz, SLEEP_ATTENUATION_HZ), model.fclk_hz(sleep=True)
         else:
             results, (frequencies, gains) = bench(folder, header, netlist)
+            marks, clock_hz = (step_error.FILTER.corner_hz, ATTENUATION_HZ), model.CLOCK_HZ
             if args.corner is not None:
-                results |= sleep_bench(folder, header, netlist)
+                results |= sleep_bench(folder, header, netlist)[0]
         lines = report(results, heading)
         if args.corner is not None:
-            picture = ROOT / "build" / "model" / f"response_{folder.name}.png"
-            plot(picture, frequencies, gains, f"redbiquad model response, {title}")
+            picture = ROOT / "build" / "model" / f"response_{folder.name}{'_sleep' * args.sleep}.png"
+            plot(picture, frequencies, gains, f"redbiquad model response, {'sleep mode, ' * args.sleep}{title}",
+                 marks, clock_hz)
     except (BenchError, model.ModelError, kit.KitError, step_error.MeasureError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 2

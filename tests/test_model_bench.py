@@ -541,9 +541,9 @@ def test_figure_without_a_section_fails():
 
 # the response plot
 
-def butterworth_db(frequencies):
+def butterworth_db(frequencies, corner=250.0, clock=32768.0):
     from scipy import signal
-    _, response = signal.freqz(*signal.butter(2, 250.0, fs=32768.0), worN=frequencies, fs=32768.0)
+    _, response = signal.freqz(*signal.butter(2, corner, fs=clock), worN=frequencies, fs=clock)
     return 20 * np.log10(np.abs(response))
 
 
@@ -553,6 +553,19 @@ def test_response_plot_marks_the_corner_and_1_khz(tmp_path):
     assert marked[250.0] == pytest.approx(-3.01, abs=0.02)
     assert marked[1000.0] == pytest.approx(butterworth_db([1000.0])[0], abs=0.05)
     assert (tmp_path / "response.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_sleep_response_plot_marks_40_hz_and_160_hz(tmp_path):
+    clock = 32768.0 / 6
+    frequencies = np.geomspace(1.0, clock / 2, 121)
+    gains = butterworth_db(frequencies, 40.0, clock)
+    marked = model_bench.plot(tmp_path / "response.png", frequencies, gains, "known",
+                              (40.0, model_bench.SLEEP_ATTENUATION_HZ), clock)
+    assert marked[40.0] == pytest.approx(-3.01, abs=0.02)
+    assert marked[160.0] == pytest.approx(butterworth_db([160.0], 40.0, clock)[0], abs=0.05)
+    # the 250 Hz marks are not where the sleep response has its corner
+    with pytest.raises(model_bench.BenchError, match="does not reach 1000 Hz"):
+        model_bench.plot(tmp_path / "short.png", frequencies[frequencies < 900], gains[frequencies < 900], "known")
 
 
 @pytest.mark.parametrize("frequencies, gains, message", [

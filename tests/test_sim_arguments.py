@@ -127,3 +127,16 @@ def test_unknown_passives_are_refused():
     done = subprocess.run([sys.executable, str(SCRIPT), "--rc", "nominal"], capture_output=True, text=True)
     assert done.returncode == 2
     assert "unknown RC corner 'nominal': use one of typical, high, low" in done.stderr
+
+
+def test_sleep_bench_is_composed_like_the_filter(monkeypatch, tmp_path, kit):
+    project = fake_project(tmp_path / "project", "set xtrtol=18")
+    (project / "benches" / "sleep.sp").write_text("* sleep\n.include rig.inc\n.control\nset xtrtol=18\n"
+                                                   "wrdata sleep_wave.txt v(fclk)\n.endc\n")
+    sim = load_sim(monkeypatch, project)
+    deck = sim.deck_text("tt", "typical", 1.8, 27, deck="sleep.sp")
+    assert deck.startswith("* redbiquad sleep.sp at tt") and "wrdata sleep_wave.txt" in deck
+    assert f".include {project}/build/layout/rb_opamp_folded.spice" in deck and ".include rig.inc" not in deck
+    assert "set xtrtol=7" in sim.deck_text("tt", "typical", 1.8, 27, strict=True, deck="sleep.sp")
+    with pytest.raises(OSError):
+        sim.deck_text("tt", "typical", 1.8, 27, deck="nothing.sp")

@@ -55,3 +55,12 @@ def test_garbled_table_fails(tmp_path, damage, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(sim.SimError, match="no step table"):
         sim.read_step_table(tmp_path / "step.txt")
+
+
+def test_sleep_plot_against_the_40_hz_butterworth(tmp_path):
+    inputs = np.where(np.arange(SAMPLES) >= step_error.BEFORE, 1.1, 0.9)
+    ideal = signal.lfilter(*signal.butter(2, 40.0, fs=32768.0 / 6), inputs - 0.9)
+    step_error.write_table(tmp_path / "step.txt", inputs, 0.95 + 1.02 * np.r_[0.0, ideal[:-1]], step_error.SLEEP)
+    difference = sim.plot(tmp_path / "step.txt", tmp_path / "step.png", "known sleep waveform", step_error.SLEEP)
+    assert difference == pytest.approx(0.02 * 1e3 * ideal[:step_error.BEFORE + step_error.AFTER], abs=2e-4)
+    assert (tmp_path / "step.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
