@@ -718,6 +718,64 @@ B where run rises. One run takes about 9 minutes on one thread at tt alone, and 
 of commit 0e56b72, where it shares the cores with the other benches, which makes it the longest run of CI. The trim bench takes the mode as the
 parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8 samples.
 
+The hard case for the two reset periods of a bit is a test whose output rails. With its offset of about 0.6 mV
+op-amp A's first test does not rail, so a run on a copy of the project put a source of 4 mV, then of -4 mV, in
+series with A's non-inverting input:
+
+.. code-block:: sh
+
+   sed -i 's/^xopa vdd vss vcm sa v1 /xopa vdd vss vcm_inj sa v1 /' circuits/rb_biquad.spice
+   sed -i 's/^xopa vdd vss vcm_inj sa v1 \(.*\)$/&\nvinj vcm_inj vcm 4m/' circuits/rb_biquad.spice
+   signoff sim signoff/redbiquad.toml trim --corner C --at sleep=1 --out DIR
+
+The trim deck of that copy also measured v1 during bit 5's test and v1 - vcm at the end of each of the two reset
+periods that follow it. The -4 mV runs took ``--samples 0``, and the 4 mV runs also ran the 8 mismatch samples,
+whose worst residuals were 0.173 mV at tt and 0.082 mV at ss_cold. The copy was of revision b96bd17, with the
+op-amps as the folded extraction of the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, corner
+     - offset before trim, mV
+     - v1 during bit 5's test, V
+     - v1 - vcm after the first reset period, mV
+     - after the second, mV
+     - final code
+     - residual, mV
+   * - 4 mV, tt
+     - 3.37
+     - up to 1.786
+     - -1.0
+     - -1.6
+     - 43
+     - -0.061
+   * - 4 mV, ss_cold
+     - 3.35
+     - up to 1.578
+     - -0.6
+     - -0.8
+     - 44
+     - 0.112
+   * - -4 mV, tt
+     - -4.63
+     - down to 0.000
+     - 9.5
+     - -0.2
+     - 16
+     - 0.043
+   * - -4 mV, ss_cold
+     - -4.65
+     - down to 0.008
+     - 1.4
+     - -0.8
+     - 14
+     - -0.074
+
+Every run rails in bit 5's test, and each search ends within 0.12 mV. A test that rails low leaves 9.5 mV after
+one reset period at tt, which the second period removes, so the second period is what keeps the next decision
+clean.
+
 .. list-table::
    :header-rows: 1
 
