@@ -168,7 +168,8 @@ switched 23 units out of each Cint at clk/8.
      - Two reset periods a bit in sleep mode (calibration 232 to 233 periods). The search bench's op-amp slews
        at the half-bias rate and its gain range widens to 210 to 700.
      - Rows offset_a_sleep, offset_b_sleep, trim_residual_sleep_mismatch and recalibration_time_sleep; row
-       logic_bench.
+       logic_bench; the trim runs with an injected offset of 4 mV and -4 mV that rails bit 5's test (design
+       notes, section Sleep bench).
    * - rb_phases' enable flop assumes that en changes while its clock is high. With a free-running divider,
        run can change while fclk is low or falling, and one alignment in six races the flop.
      - minor
