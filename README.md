@@ -56,6 +56,25 @@ that run in its title. The upper panel has the transistor samples with the ideal
 the lower one the transistors minus the Butterworth. Most of the step error is the loop's own departure from the bilinear Butterworth, which ideal
 capacitors and op-amps show too (design notes, section Filter).
 
+## Modes
+
+| | 250 Hz mode | Sleep mode |
+|---|---|---|
+| sleep (input) | low | high |
+| mode (output, beside done) | low | high |
+| switching clock fclk, and the input's sampling rate | clk, 32.768 kHz | clk/6, 5.461 kHz |
+| corner of the Butterworth | 250 Hz | 40 Hz |
+| CintA, CintB in feedback | 105 units each | 110 units each |
+| bias unit of rb_bias | 10 nA | 5 nA |
+| unity-gain reset periods a bit of the search | 1 | 2 |
+
+sleep is synchronised to clk, and either of its edges is taken as a reset release: done falls, mode follows the
+new level, both op-amps are trimmed again at the new bias, and the filter restarts from zero state when done rises
+again. vout is not a filter output until then, and it needs about 100 fclk periods after that before a step
+response is valid. The front end ahead of the filter must respect the sampling rate of the mode in use. The
+datasheet gives the timing of each mode change in clk periods and in ms, and the power in each mode with the
+logic's share.
+
 ## Op-amp sizing
 
 The op-amp is a two-stage Miller OTA with an NMOS input pair, a PMOS mirror load and a res_high_po nulling
