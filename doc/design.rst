@@ -718,6 +718,45 @@ B where run rises. One run takes about 9 minutes on one thread at tt alone, and 
 of commit 0e56b72, where it shares the cores with the other benches, which makes it the longest run of CI. The trim bench takes the mode as the
 parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8 samples.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - step error against 40 Hz, % (function_sleep, at most 3)
+     - 1.17
+     - 1.16
+     - 1.20
+   * - DC gain, dB (dc_gain_sleep)
+     - -0.006
+     - -0.008
+     - -0.002
+   * - residual offsets of A and B at sleep bias, mV (offset_a_sleep, offset_b_sleep)
+     - 0.134, 0.134
+     - 0.014, 0.014
+     - 0.109, 0.109
+   * - residual offsets after the return, mV (offset_a_wake, offset_b_wake)
+     - 0.134, 0.134
+     - 0.013, 0.013
+     - 0.119, 0.119
+   * - clk periods from the rise of sleep to run (recalibration_time_sleep)
+     - 232.4
+     - 232.4
+     - 232.4
+   * - clk periods from the fall of sleep to run (recalibration_time_wake)
+     - 220.4
+     - 220.4
+     - 220.4
+   * - supply power in sleep mode, uW (power_sleep, at most 2 at tt)
+     - 1.79
+     - 1.60
+     - 1.99
+
+The step error sits at the ideal loop's own 1.17% (section Model), and the corner from the model is 39.89 Hz at
+every corner (row ``corner_freq_sleep``). At tt the trim bench finds code 29 for op-amp A in both modes.
+
 The hard case for the two reset periods of a bit is a test whose output rails. With its offset of about 0.6 mV
 op-amp A's first test does not rail, so a run on a copy of the project put a source of 4 mV, then of -4 mV, in
 series with A's non-inverting input:
@@ -775,45 +814,6 @@ op-amps as the folded extraction of the drawn core:
 Every run rails in bit 5's test, and each search ends within 0.12 mV. A test that rails low leaves 9.5 mV after
 one reset period at tt, which the second period removes, so the second period is what keeps the next decision
 clean.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (row)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - step error against 40 Hz, % (function_sleep, at most 3)
-     - 1.17
-     - 1.16
-     - 1.20
-   * - DC gain, dB (dc_gain_sleep)
-     - -0.006
-     - -0.008
-     - -0.002
-   * - residual offsets of A and B at sleep bias, mV (offset_a_sleep, offset_b_sleep)
-     - 0.134, 0.134
-     - 0.014, 0.014
-     - 0.109, 0.109
-   * - residual offsets after the return, mV (offset_a_wake, offset_b_wake)
-     - 0.134, 0.134
-     - 0.013, 0.013
-     - 0.119, 0.119
-   * - clk periods from the rise of sleep to run (recalibration_time_sleep)
-     - 232.4
-     - 232.4
-     - 232.4
-   * - clk periods from the fall of sleep to run (recalibration_time_wake)
-     - 220.4
-     - 220.4
-     - 220.4
-   * - supply power in sleep mode, uW (power_sleep, at most 2 at tt)
-     - 1.79
-     - 1.60
-     - 1.99
-
-The step error sits at the ideal loop's own 1.17% (section Model), and the corner from the model is 39.89 Hz at
-every corner (row ``corner_freq_sleep``). At tt the trim bench finds code 29 for op-amp A in both modes.
 
 Loads in each mode
 ~~~~~~~~~~~~~~~~~~
