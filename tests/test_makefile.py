@@ -28,6 +28,6 @@ def test_unset_kit_stops(tmp_path):
     assert "PDK_ROOT is not set" in done.stderr
 
 
-@pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A").is_dir(), reason="no kit here")
 def test_installed_kit_passes(tmp_path):
-    assert make(tmp_path, "kit").returncode == 0
+    done = make(tmp_path, "kit")
+    assert done.returncode == 0, done.stderr
