@@ -9,6 +9,10 @@
 * a larger pair puts its gate charge on the tail node and costs 3 deg of margin per doubling
 xm1 x inn tail vss sky130_fd_pr__nfet_01v8 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm2 y inp tail vss sky130_fd_pr__nfet_01v8 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* end dummies at finger pitch, so the outer fingers of the pair see the same neighbours as the inner ones
+* gate on vss keeps the channel off and its capacitance off x and y
+xd1 x vss x vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xd2 y vss y vss sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 m=2 mult=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * mirror load
 * W/L=5 keeps Vsg3 at 0.97 V at ss, 1.62 V, 0 C, so the input range reaches 1.1 V

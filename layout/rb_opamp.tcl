@@ -176,9 +176,9 @@ for {set j 0} {$j <= 16} {incr j} {
 
 # input pair: rows ABBA over BAAB, A = M1 (x, inn), B = M2 (y, inp), w=3.5 l=3.5 fingers
 # Each row is one generator of six fingers, so the end fingers are dummies at the pair's own pitch on the
-# row's diffusion. They share a strip with a drain, so their gate, drain and source all go on that drain (x in
-# the top row, y in the bottom) and LVS drops them as shorted dummies. A dummy gate on vss would leave an off
-# device on x or y that LVS counts.
+# row's diffusion. A dummy shares its inner strip with a drain (x in the top row, y in the bottom), so its outer
+# strip goes on that drain too and its gate on vss. That leaves an off device on x or y, which the schematic
+# lists. A gate on the drain would invert the channel and put its capacitance on x and y.
 # The wiring is drawn point-symmetric about the centre of the pair with x and y, inn and inp swapped, so each
 # half sees the same coupling.
 set pair_y 18.4
@@ -190,16 +190,19 @@ set pair_end [expr {3 * $pair_pitch}]
 place [nfet w 3.5 l 3.5 nf 6 m 1] pair_top 0 $top_row
 place [nfet w 3.5 l 3.5 nf 6 m 1] pair_bottom 0 $bottom_row
 
-# pair dummies: a metal1 strap from the drain strip across to the outer strip, which meets both gate contacts
+# pair dummies: a metal1 strap from the drain strip across to the outer strip, and the gate contact away from
+# the channel straight out to the pair's ring (vss)
 # The straps stay narrow, because metal1 over 3 um wide needs 0.28 um to the last unit's gate contact.
+set pair_ring_x 14
+set pair_ring_y 5.9
 foreach side {-1 1} {
-    foreach row [list $top_row $bottom_row] {
+    set x [expr {$side * ($pair_end - 0.5 * $pair_pitch)}]
+    foreach sign {1 -1} {
+        set row [expr {$pair_y + $sign * $pair_row}]
         rect m1 [expr {$side * (2 * $pair_pitch - 0.115)}] [expr {$row - 0.2}] \
             [expr {$side * ($pair_end + 0.115)}] [expr {$row + 0.2}]
-        foreach sign {-1 1} {
-            rect m1 [expr {$side * ($pair_end - 0.4)}] [expr {$row + $sign * 1.6}] \
-                [expr {$side * ($pair_end + 0.115)}] [expr {$row + $sign * 2.14}]
-        }
+        rect m1 [expr {$x - 0.25}] [expr {$row + $sign * 1.91}] \
+            [expr {$x + 0.25}] [expr {$pair_y + $sign * ($pair_ring_y - 0.2)}]
     }
 }
 
@@ -254,8 +257,6 @@ foreach x [list [expr {-$pair_pitch}] $pair_pitch] {
 hwire m2 [expr {-$pair_pitch - 0.14}] [expr {$pair_pitch + 0.14}] $tail_y 0.3
 
 # pair ring, tied to the bias ring
-set pair_ring_x 14
-set pair_ring_y 5.9
 tap_ring [expr {-$pair_ring_x}] [expr {$pair_y - $pair_ring_y}] $pair_ring_x [expr {$pair_y + $pair_ring_y}] psd psc
 foreach side {-1 1} {
     rect m1 [expr {$side * 11.7}] $bias_ring_y [expr {$side * 12.3}] [expr {$pair_y - $pair_ring_y}]
