@@ -492,7 +492,7 @@ layout`` writes build/layout/rb_opamp.gds, runs signoff's LVS and extraction, an
      - Drawn as
    * - M1, M2
      - four fingers each of W=3.5 L=3.5 in two rows, ABBA over BAAB, each row one six-finger generator whose
-       end fingers are dummies, the wiring point-symmetric about the pair's centre
+       end fingers are dummies with their gates on vss, the wiring point-symmetric about the pair's centre
    * - M3, M4
      - interdigitated fingers with end dummies, in an n-well with its tap ring
    * - M5, M7
@@ -511,8 +511,12 @@ layout`` writes build/layout/rb_opamp.gds, runs signoff's LVS and extraction, an
 
 Every dummy but the pair's sits on its own diffusion with drain, gate and source on its rail, so LVS drops it.
 The pair's dummies sit at the rows' own 0.29 um gate spacing, where no diffusion break fits, so each shares the
-end strip of its row. That strip is a drain (x in the top row, y in the bottom one), and the dummy's gate, drain
-and source are tied to it, so LVS drops it too. Its gate capacitance on x or y costs about 1 deg of phase margin.
+end strip of its row. That strip is a drain (x in the top row, y in the bottom one). The dummy's outer strip is
+strapped to the same drain, and its gate contact away from the channel runs straight out on metal1 to the pair's
+tap ring, which is vss. Each dummy is therefore an off device with drain and source on x or y, which LVS counts,
+and the schematic lists the two on x as xd1 and the two on y as xd2. As first drawn, with the gate on the drain
+as well, the channel was inverted and put its gate capacitance on x and y. Moving the gates to vss raised the
+phase margin at tt from 59.03 to 60.14 deg (``signoff sim signoff/redbiquad.toml opamp_ac --corner tt``).
 The drains leave on metal2 along their own strips to metal3 collectors above and below the rows, the tail
 crosses between the rows on metal3, inn enters from the left and inp from the right, and every wire of the pair
 has its mirror image about the pair's centre with x and y and inn and inp exchanged. The mirror's n-well has a
@@ -528,12 +532,12 @@ matches within a few per cent:
      - inp-x
      - inn-inp
      - x-y
-   * - 2.19
-     - 2.21
-     - 0.49
-     - 0.50
+   * - 1.80
+     - 1.81
+     - 0.40
+     - 0.41
      - 3.15
-     - 3.58
+     - 2.77
 
 The sink nets s0
 to s5 run down the columns on metal3 with 1.5 um between tracks, and s5 runs between two vss shields. This
@@ -563,23 +567,24 @@ the summing-node copy through the fb switch. Rows reset_pm_a and reset_pm_b hold
 gives the figures of both modes). The reset loop keeps more margin than the integrating ones because the other
 capacitors sit on vcm behind open switches.
 
-The extraction adds 915 fF of wiring. The phase margin of op-amp A falls from 64.6, 66.8 and 63.1 deg on the
-schematic to 59.0, 61.4 and 57.3 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
+The extraction adds 914 fF of wiring. The phase margin of op-amp A falls from 64.2, 66.3 and 62.7 deg on the
+schematic to 60.1, 62.6 and 58.4 deg on the extraction (tt, ss_cold, ff_hot), and the DC gain from 84.6 to
 83.5 dB at tt (``signoff sim signoff/rb_opamp.toml opamp_ac``, with and without ``--schematic``). The design
 failures, section Layout of the core, give how each revision of the drawing moved it.
 
 Extraction
 ----------
 
-Magic writes one netlist line a drawn device, which makes each op-amp 322 transistors instead of 46 and a
+Magic writes one netlist line a drawn device, which makes each op-amp 322 transistors instead of 48 and a
 filter run about 2.7 times longer. The filter benches therefore simulate our own netlist,
 build/layout/rb_opamp_folded.spice, which scripts/fold_extracted.py writes from signoff's extraction. It merges
 identical parallel units (same model, W, L, gate and body, and the same two nets on drain and source) into one
 kit device with m and mult, which is the schematic's own convention, so each group draws the mismatch of its
 summed current. It drops a dummy whose drain, gate and source sit on its body or on a supply rail, and keeps
-every other device, the pair's dummies on x and y among them, and every capacitor. signoff holds that netlist to the schematic
-and to Magic's capacitance. The configuration signoff/rb_opamp.toml judges the drawn core on Magic's own
-extraction.
+every other device and every capacitor. The pair's dummies (drain and source on x or y, gate on vss) are kept,
+and the two on x fold into one device with m=2 and mult=2, as do the two on y, which matches the schematic.
+signoff holds that netlist to the schematic and to Magic's capacitance. The configuration signoff/rb_opamp.toml
+judges the drawn core on Magic's own extraction.
 
 Numerics
 --------

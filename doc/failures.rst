@@ -133,17 +133,26 @@ Input pair drawn without mirror symmetry
    0.29 um gate spacing inside the rows, so the outer fingers saw a different neighbourhood. Its inn and inp
    stubs were not mirrored, the metal2 drain tracks ran over the channels, and the mirror's n-well was nearer
    the top row than the bottom one. The extraction showed it: inn-x 1.94 fF against inp-y 1.77 fF, and inn-y
-   0.77 fF against inp-x 1.10 fF. Each row is now one six-finger generator, ABBA over BAAB with a dummy at each
-   end at the rows' own pitch. A 0.29 um gap leaves no room for a diffusion break, so each dummy shares the end
-   strip, which is a drain (x in the top row, y in the bottom one), and its gate, drain and source are tied to
-   that net, where LVS drops it. The drains leave along their own strips, never over a gate, inn enters from the
-   left and inp from the right, the wiring is point-symmetric about the pair's centre, and the n-well's lower
-   edge is a straight line 5.3 um from the top row's gates. inn-x and inp-y now read 2.19 and 2.21 fF, and inn-y
-   and inp-x 0.49 and 0.50 fF (``python3 scripts/coupling.py build/extracted/rb_opamp.spice`` after ``make
-   layout``). The cost is phase margin: 59.0, 61.4 and 57.3 deg against 60.7, 63.2 and 58.9 deg before (tt,
-   ss_cold, ff_hot, ``signoff sim signoff/rb_opamp.toml opamp_ac``, extracted). About 1 deg of it is the
-   dummies' gate capacitance on x and y (60.05 deg at tt with their gates moved to vss in a copy of the
-   extracted deck), and the rest is the new wiring, x-y having grown from 2.2 to 3.6 fF.
+   0.77 fF against inp-x 1.10 fF. Each row was redrawn as one six-finger generator, ABBA over BAAB with a dummy
+   at each end at the rows' own pitch. A 0.29 um gap leaves no room for a diffusion break, so each dummy shares
+   the end strip, which is a drain (x in the top row, y in the bottom one). The drains leave along their own
+   strips, never over a gate, inn enters from the left and inp from the right, the wiring is point-symmetric
+   about the pair's centre, and the n-well's lower edge is a straight line 5.3 um from the top row's gates.
+   In that redraw each dummy had its gate, drain and source tied to the shared drain, where LVS drops it. inn-x
+   and inp-y read 2.19 and 2.21 fF, and inn-y and inp-x 0.49 and 0.50 fF, but the phase margin fell to 59.0,
+   61.4 and 57.3 deg from 60.7, 63.2 and 58.9 deg (tt, ss_cold, ff_hot, ``signoff sim signoff/rb_opamp.toml
+   opamp_ac``, extracted). About 1 deg of that was the dummies' inverted channel, which put their gate
+   capacitance on x and y, and the rest the new wiring, x-y having grown from 2.2 to 3.6 fF.
+
+   The dummies now have their outer strip strapped to the shared drain and their gate taken out to the pair's
+   tap ring (vss), so each is an off device with drain and source on x or y. LVS counts them, and the schematic
+   lists them as xd1 (two on x) and xd2 (two on y). Their gate contacts beside the channel, next to the inn and
+   inp lines, are now on vss instead of x or y, which lowers the coupling too. inn-x and inp-y read 1.80 and
+   1.81 fF, inn-y and inp-x 0.40 and 0.41 fF, and x-y 2.77 fF (``python3 scripts/coupling.py build/extracted/rb_opamp.spice`` after ``make
+   layout``). The phase margin came back to 60.1, 62.6 and 58.4 deg (``signoff run signoff/rb_opamp.toml``). At
+   the worst crossing (ss, 1.62 V, 0 C, low passives) it rose from 56.0 to 57.3 deg in the 250 Hz mode and from
+   55.5 to 56.7 deg in sleep mode (``signoff sim benches/crossings.toml opamp_ac --corner ss_cold_low_rc --at
+   sleep=0,1``).
 
 Filter run 2.7 times longer on Magic's extraction
    With the drawn core, one filter run at tt took 596 s against 221 s on the schematic (``signoff sim``, one
