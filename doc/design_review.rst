@@ -115,7 +115,8 @@ simulation of the first landing.
        which moves the calibration to 220.25 periods.
    * - Dummies that share a diffusion with a unit's drain are extra devices on x or y, and LVS fails.
      - minor
-     - Every dummy sits on its own diffusion with drain, gate and source on its rail.
+     - Every dummy sits on its own diffusion with drain, gate and source on its rail. The input pair's dummies
+       were later redrawn at finger pitch as off devices that the schematic lists (last table below).
      - lvs of signoff/rb_opamp.toml.
    * - Once rb_opamp has its layout, a fault patched into its schematic moves no figure, and a layout fault that
        only breaks the common centroid passes every check.
@@ -270,9 +271,9 @@ documents, and tried as a new user would meet it. The cases below held for that 
        spacing, the mirror's n-well nearer one row, metal2 drain tracks over the channels, and inn-x 1.94 fF
        against inp-y 1.77 fF, inn-y 0.77 fF against inp-x 1.10 fF.
      - minor
-     - The pair is redrawn with its dummies at the rows' pitch, tied to the row's end drain, the drains along
-       their own strips, the wiring point-symmetric, and the well 5.3 um from the gates. It costs about
-       1.7 deg of phase margin.
+     - The pair is redrawn with its dummies at the rows' pitch, sharing the row's end drain with their gates on
+       vss and listed in the schematic, the drains along their own strips, the wiring point-symmetric, and the
+       well 5.3 um from the gates. It costs about 0.6 deg of phase margin.
      - ``lvs`` and ``drc`` in signoff/rb_opamp.toml; rows ``opamp_pm`` and ``opamp_pm_sleep``; the coupling
        table of the design notes, section Layout of the core.
    * - The datasheet named the commit checked out when it was written, not the one whose sign-off run it
