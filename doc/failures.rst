@@ -148,8 +148,8 @@ Input pair drawn without mirror symmetry
    tap ring (vss), so each is an off device with drain and source on x or y. LVS counts them, and the schematic
    lists them as xd1 (two on x) and xd2 (two on y). Their gate contacts beside the channel, next to the inn and
    inp lines, are now on vss instead of x or y, which lowers the coupling too. inn-x and inp-y read 1.80 and
-   1.81 fF, inn-y and inp-x 0.40 and 0.41 fF, and x-y 2.77 fF (``python3 scripts/coupling.py build/extracted/rb_opamp.spice`` after ``make
-   layout``). The phase margin came back to 60.1, 62.6 and 58.4 deg (``signoff run signoff/rb_opamp.toml``). At
+   1.81 fF, inn-y and inp-x 0.40 and 0.41 fF, and x-y 2.77 fF (``python3 scripts/coupling.py
+   build/extracted/rb_opamp.spice`` after ``make layout``). The phase margin came back to 60.1, 62.6 and 58.4 deg (``signoff run signoff/rb_opamp.toml``). At
    the worst crossing (ss, 1.62 V, 0 C, low passives) it rose from 56.0 to 57.3 deg in the 250 Hz mode and from
    55.5 to 56.7 deg in sleep mode (``signoff sim benches/crossings.toml opamp_ac --corner ss_cold_low_rc --at
    sleep=0,1``).
