@@ -835,29 +835,29 @@ signoff append ``.param sleep=1``. On the extracted core:
      - ss_cold
      - ff_hot
    * - phase margin of the worst integrating loop, 250 Hz mode, deg (opamp_pm)
-     - 60.7
-     - 63.2
-     - 58.9
+     - 60.1
+     - 62.6
+     - 58.4
    * - phase margin of the worst integrating loop, sleep mode, deg (opamp_pm_sleep)
-     - 60.2
-     - 62.0
-     - 59.3
+     - 59.6
+     - 61.4
+     - 58.7
    * - open-loop gain, sleep mode, dB (opamp_gain_sleep)
      - 83.2
      - 82.2
      - 83.6
    * - phase margin of A's unity-gain reset, 250 Hz mode, deg (reset_pm_a)
-     - 68.3
-     - 70.0
-     - 66.6
-   * - phase margin of A's unity-gain reset, sleep mode, deg (reset_pm_a_sleep)
+     - 67.7
      - 69.4
-     - 70.9
-     - 68.3
+     - 66.1
+   * - phase margin of A's unity-gain reset, sleep mode, deg (reset_pm_a_sleep)
+     - 68.9
+     - 70.3
+     - 67.8
    * - unity-gain frequency of loop A, sleep mode, kHz
-     - 92.2
-     - 88.2
-     - 93.6
+     - 91.8
+     - 87.9
+     - 93.2
    * - trim step at sleep bias, mV (250 Hz mode)
      - 0.300 (0.302)
      - 0.260 (0.263)
@@ -866,9 +866,10 @@ signoff append ``.param sleep=1``. On the extracted core:
 B's reset loop is within 0.03 deg of A's. In the 250 Hz mode the reset loses more to the banks than the
 integrating loops do (3.3 to 4.0 deg), because fb ties the output to the summing node and the bank's 0.5 pF then
 loads the output. In sleep mode the bank's bottom plate is on the output itself. The phase margin in sleep mode
-stays within 1.3 deg of the 250 Hz mode's because the output's load hardly changes, and the schematic reads 64.3,
-65.6 and 63.7 deg there, so the extraction costs about 4 deg in both modes. The figures come from ``signoff sim
-signoff/redbiquad.toml opamp_ac opamp_reset dac --corner tt,ss_cold,ff_hot --at sleep=0,1``.
+stays within 1.3 deg of the 250 Hz mode's because the output's load hardly changes, and the schematic reads 63.9,
+65.2 and 63.3 deg there, so the extraction costs about 4 deg in both modes. The figures come from ``signoff sim
+signoff/redbiquad.toml opamp_ac opamp_reset dac --corner tt,ss_cold,ff_hot --at sleep=0,1`` on the revision with
+the pair's dummies off, and the schematic's from the same command for opamp_ac with ``--schematic``.
 
 Noise
 -----
