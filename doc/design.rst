@@ -554,7 +554,7 @@ an rb_caps instance, the latch mux and the latch's input, and the estimated wire
 and each loop has its own op-amp and bias. A copy of the summing node carries the capacitors that reach it and the
 op-amp's own input capacitance, which the bench reads first: it runs the loops with bare copies, takes the current
 into each op-amp's inverting input at that loop's unity-gain frequency, puts the capacitance that it gives on the
-copy, and runs the loops again. The drawn op-amp reads 146 fF at tt, flat within 1% from 1 kHz to 1 MHz, so a
+copy, and runs the loops again. The drawn op-amp reads 145 fF at tt, flat within 1% from 1 kHz to 1 MHz, so a
 change of the input pair moves the copy with it. The bench prints gain and phase margin of each loop under its own
 name (a, b and b_hold), and the rows take the worst. A is the worst, because CQ and C3 hang on v1 in phase 2, and
 B holding comes next, within 0.05 deg of it.
