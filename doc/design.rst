@@ -605,11 +605,11 @@ dac, tgate, phases, latch, trim, filter and sleep. The first pass, on the schema
 70 C, and rb_phases was mended (Design failures, section Switches and phases). Row ``phases_hot_low_supply`` now
 holds that case in CI.
 
-The crossings record holds every figure of the last pass, on the revision with the sleep mode and with the drawn
-op-amp as its folded extraction. The sleep bench and the sleep mode's op-amp rows run there too (``make
-crossings``, about 35 minutes on 8 cores). Every row is met at every crossing. The lowest phase margin is 57.9 deg
-with slow transistors and low passives, where the unity-gain reset keeps 64.4 deg, and 57.4 and 66.0 deg at the
-same crossing in sleep mode. The lowest open-loop gain is 80.5 dB at sf, 1.62 V, 0 C (80.8 dB in sleep mode). The
+The crossings record holds every figure of the last pass, on revision ab0c9b5 (the redrawn input pair with its
+dummies off) with the drawn op-amp as its folded extraction. The sleep bench and the sleep mode's op-amp rows run
+there too (``make crossings``, 25 minutes on 8 cores). Every row is met at every crossing. The lowest phase margin
+is 57.3 deg with slow transistors and low passives, where the unity-gain reset keeps 63.8 deg, and 56.7 and
+65.4 deg at the same crossing in sleep mode. The lowest open-loop gain is 80.5 dB at sf, 1.62 V, 0 C (80.8 dB in sleep mode). The
 step error stays between 1.41% and 1.45% in the 250 Hz mode and between 1.15% and 1.20% in sleep mode. The power
 in sleep mode, which the specification holds at typical only, reaches 1.99 uW at 1.98 V, against 1.79 uW at tt.
 
