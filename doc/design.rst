@@ -132,10 +132,13 @@ the reset period at code 100000, where the offset before trim is read, and the s
 period, where the residual and the code are read. The run stops once sel_b rises, so a change in the sequence moves
 the windows and the run's length with it, and a run takes about 20 s. Rows ``trim_residual`` (every corner) and
 ``trim_residual_mismatch`` (8 samples at tt) hold the residual to the specification's 0.6 mV. ``make mismatch``
-runs the bench over 100 samples at tt and writes the mismatch record with the histogram of codes. On this revision
-the worst residual there is 0.183 mV, the offset before trim is -0.62 mV mean and 1.25 mV sigma, and no code sits
-at 0 or 63. The switched banks of the sleep mode added devices with mismatch of their own, so every seed now draws
-a different sample than before them (a worst of 0.187 mV, -0.80 mV mean and 1.48 mV sigma).
+runs the bench over 100 samples at tt and writes the mismatch record with the histogram of codes. On revision
+ab0c9b5 the worst residual there is 0.190 mV, the offset before trim is -0.65 mV mean and 1.59 mV sigma, and the
+codes run from 15 to 45, none at 0 or 63. Every change of the device list makes each seed draw a different sample:
+before the input pair's dummies went into the schematic the record read a worst of 0.183 mV, -0.62 mV mean and
+1.25 mV sigma, and before the switched banks of the sleep mode 0.187 mV, -0.80 mV mean and 1.48 mV sigma. The
+hand figure for the sigma is 1.56 mV (the pair's 0.68 mV and the mirror's 1.4 mV at the input, in root sum of
+squares).
 
 Both benches kept their readings when the synchroniser went in, because they place their windows from the logic's
 own edges. At tt the trim bench reads code 29, a residual of 0.134 mV and -0.634 mV before trim, and the filter

@@ -5,36 +5,40 @@ Made by `make mismatch` (signoff sim of the trim bench at tt, 1.8 V, 27 C, then 
 | Figure | Value |
 |---|---|
 | samples run | 100 of 100 |
-| worst residual after trim | 0.183 mV (sample 73), limit 0.6 mV |
-| offset before trim, mean | -0.623 mV |
-| offset before trim, sigma | 1.249 mV |
+| worst residual after trim | 0.190 mV (sample 3), limit 0.6 mV |
+| offset before trim, mean | -0.650 mV |
+| offset before trim, sigma | 1.588 mV |
 | codes at 0 or 63 | 0 |
 
 ## Codes
 
 | Code | Samples |
 |---|---|
-| 18 | 1 |
-| 20 | 1 |
-| 21 | 2 |
-| 22 | 2 |
-| 23 | 4 |
-| 24 | 5 |
+| 15 | 1 |
+| 17 | 1 |
+| 19 | 3 |
+| 20 | 4 |
+| 21 | 3 |
+| 22 | 3 |
+| 23 | 2 |
+| 24 | 4 |
 | 25 | 5 |
-| 26 | 8 |
-| 27 | 5 |
-| 28 | 8 |
-| 29 | 9 |
-| 30 | 9 |
-| 31 | 8 |
-| 32 | 5 |
-| 33 | 8 |
+| 26 | 3 |
+| 27 | 6 |
+| 28 | 9 |
+| 29 | 5 |
+| 30 | 4 |
+| 31 | 7 |
+| 32 | 6 |
+| 33 | 7 |
 | 34 | 6 |
-| 35 | 4 |
+| 35 | 7 |
 | 36 | 3 |
-| 37 | 3 |
+| 37 | 7 |
 | 38 | 1 |
-| 39 | 3 |
+| 39 | 1 |
+| 40 | 1 |
+| 45 | 1 |
 
 ## Failing samples
 
