@@ -897,13 +897,13 @@ sample that the next stage takes at the end of phase 2. The terms are:
    * - sampled A, sampled B
      - output noise above half the clock, referred to the summing node, sampled once in each phase and folded
        into 0 to 16.4 kHz as white noise
-     - 65.8, 37.2
+     - 66.1, 37.3
    * - kT/C
      - 2kT C a period for each switched capacitor (Cin, Cfb and CQ into A, C3 into B)
      - 35.4
    * - sum
      - root sum of squares
-     - 102.9
+     - 103.1
 
 A slow error e on a summing node is the same in both phases and enters its integrator as k e[n] - e[n-1], where k
 is one plus the switched capacitance over Cint, because the integrating capacitor holds its charge through the
@@ -920,10 +920,10 @@ at the end of phase 2, so B's integrating error enters with the small weight k_B
 error as a difference. Read at the end of phase 1 instead, the sample would be this one plus e1[n] - e2[n], white
 and at full size, which is why the next stage samples in phase 2 (section Filter). The estimate takes e1 and e2
 from B's .noise in each configuration (188 and 179 uV rms on the summing node at tt), and A's integrating error
-from its own (165 uV rms).
+from its own (166 uV rms).
 
-The figures come from ``signoff sim signoff/redbiquad.toml noise`` with the op-amps extracted. The sum is 97.9 uV
-at ss_cold and 113.4 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. The switched
+The figures come from ``signoff sim signoff/redbiquad.toml noise --corner tt,ss_cold,ff_hot`` on revision 5eac54b, with the op-amps extracted. The sum is 98.1 uV
+at ss_cold and 113.6 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. The switched
 banks of the sleep mode took it from 107.9 uV at tt, because they lower each feedback factor and with it the band
 over which the wideband noise is sampled. kT/C alone
 gives 35 uV, the figure of the array's hand estimate, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
