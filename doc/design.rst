@@ -922,10 +922,10 @@ and at full size, which is why the next stage samples in phase 2 (section Filter
 from B's .noise in each configuration (188 and 179 uV rms on the summing node at tt), and A's integrating error
 from its own (166 uV rms).
 
-The figures come from ``signoff sim signoff/redbiquad.toml noise --corner tt,ss_cold,ff_hot`` on revision 5eac54b, with the op-amps extracted. The sum is 98.1 uV
-at ss_cold and 113.6 uV at ff_hot, so the stretch row output_noise (25 uV) is missed by four times. The switched
-banks of the sleep mode took it from 107.9 uV at tt, because they lower each feedback factor and with it the band
-over which the wideband noise is sampled. kT/C alone
+The figures come from ``signoff sim signoff/redbiquad.toml noise --corner tt,ss_cold,ff_hot`` on revision
+5eac54b, with the op-amps extracted. The sum is 98.1 uV at ss_cold and 113.6 uV at ff_hot, so the stretch row
+output_noise (25 uV) is missed by four times. The switched banks of the sleep mode took it from 107.9 uV at tt,
+because they lower each feedback factor and with it the band over which the wideband noise is sampled. kT/C alone
 gives 35 uV, the figure of the array's hand estimate, but the op-amps add more. Their input-referred noise over the band is 16.4 uV rms
 at tt, nearly all flicker noise, and the loop passes it to the output like an offset, three and a half times over
 for A. Their wideband noise folds into the band with the same gains. The poly resistor Rz makes its thermal noise
