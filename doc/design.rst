@@ -290,7 +290,7 @@ but neither slewing nor offset. The -3 dB corner is where the response falls to 
      - the op-amp's input capacitance that opamp_ac reads at its pin, with the 5 fF wire load that rb_biquad puts
        on the summing node, over one unit cell (the Cin bank that opamp_ac measures, over its 5 units), and in the
        250 Hz mode the 5 switched units that hang from the summing node to vcm; the bench prints it as
-       summing_node_a_units and summing_node_b_units (6.51 at tt)
+       summing_node_a_units and summing_node_b_units (6.50 at tt)
    * - A and GB of each op-amp
      - opamp_ac at the preset code: loop gain at 0.01 Hz and its unity crossing, into the switched load of each
        integrator
@@ -342,9 +342,10 @@ model_step.txt (period from the step, transistor mV, model mV) and model_respons
 ``make model CORNER= VDD= TEMP= RC=`` runs the same code on the kit's models and the circuits with the op-amp's
 folded extraction, and plots the response to build/model/.
 
-The figures below come from ``signoff sim signoff/redbiquad.toml model --corner C --samples 0`` on this revision,
-with the op-amps as their folded extraction and the other blocks as schematics. The run times are those of the
-same bench in the CI run of commit 0e56b72, where it shared the 8 cores with the other benches.
+The figures below come from the model bench and the bench model_sleep in the CI run of commit afa6744 (``signoff
+run signoff/redbiquad.toml``, the same code as ``signoff sim signoff/redbiquad.toml model --corner C``), with the
+op-amps as their folded extraction and the other blocks as schematics. The run times are from that run, where the
+bench shared the 8 cores with the other benches.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -362,17 +363,17 @@ same bench in the CI run of commit 0e56b72, where it shared the 8 cores with the
      - 24.44
      - 24.44
    * - step_error_pct, model against transistors (limit 1)
-     - 0.095
+     - 0.096
      - 0.049
-     - 0.209
+     - 0.210
    * - gain_a_db, gb_a_khz (opamp_ac, code 29)
-     - 83.47, 174.3
-     - 82.23, 166.9
-     - 83.71, 176.2
+     - 83.47, 173.6
+     - 82.23, 166.2
+     - 83.71, 175.5
    * - summing_node_a_units (opamp_ac, code 29, with the 5 switched units)
-     - 6.51
-     - 6.35
-     - 6.70
+     - 6.50
+     - 6.34
+     - 6.69
    * - f3db_sleep_hz, bench model_sleep (limit 38.4 to 41.6)
      - 39.89
      - 39.89
@@ -380,19 +381,19 @@ same bench in the CI run of commit 0e56b72, where it shared the 8 cores with the
    * - offset_a_signed_mv, the same for B
      - 0.132
      - 0.011
-     - 0.235
+     - 0.234
    * - slew_rise_v_per_us, slew_fall_v_per_us
-     - 0.088, 0.102
-     - 0.078, 0.091
+     - 0.087, 0.102
+     - 0.078, 0.090
      - 0.098, 0.115
    * - settle_time_us, to 0.1%
-     - 6.2
-     - 6.4
      - 7.5
+     - 6.5
+     - 7.8
    * - bench run time on one thread
-     - 213 s
-     - 208 s
-     - 251 s
+     - 154 s
+     - 150 s
+     - 181 s
 
 The corner and the attenuation hardly move between corners, because they are set by unit counts. Finite gain takes
 0.04 Hz off the ideal corner, and settling after more than 14 time constants a phase takes nothing measurable.
@@ -722,9 +723,11 @@ the next rise and compares them with the bilinear 40 Hz Butterworth at 5461.33 H
 the mean supply power over 8 fclk periods that end 8 before the step. Once the last output sample is taken it
 lowers sleep and reads the recalibration time and the offsets in the 250 Hz mode again. The windows are placed
 from measured edges: the offsets in the last quarter of each hold period, which for A ends where sel_b rises and for
-B where run rises. One run takes about 9 minutes on one thread at tt alone, and 11 to 14 minutes in the CI run
-of commit 0e56b72, where it shares the cores with the other benches, which makes it the longest run of CI. The trim bench takes the mode as the
-parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8 samples.
+B where run rises. One run takes about 9 minutes on one thread at tt alone, and 8.0 to 8.4 minutes in the CI run
+of commit afa6744, where it shares the cores with the other benches. Its three runs start once the first round of
+filter runs has freed their cores and end last, so they set the makespan of CI. The trim bench takes the mode as
+the parameter sleep, which holds sleep high from power-up, for row ``trim_residual_sleep_mismatch`` on 8
+samples. The figures below are those of the CI run of commit afa6744 (transistors, op-amps extracted).
 
 .. list-table::
    :header-rows: 1
@@ -743,12 +746,12 @@ parameter sleep, which holds sleep high from power-up, for row ``trim_residual_s
      - -0.002
    * - residual offsets of A and B at sleep bias, mV (offset_a_sleep, offset_b_sleep)
      - 0.134, 0.134
-     - 0.014, 0.014
-     - 0.109, 0.109
+     - 0.013, 0.013
+     - 0.110, 0.110
    * - residual offsets after the return, mV (offset_a_wake, offset_b_wake)
      - 0.134, 0.134
      - 0.013, 0.013
-     - 0.119, 0.119
+     - 0.120, 0.120
    * - clk periods from the rise of sleep to run (recalibration_time_sleep)
      - 232.4
      - 232.4

@@ -108,9 +108,10 @@ make sim CORNER=tt VDD=1.8 TEMP=27     # whole filter in ngspice with the logic 
 make test                              # pytest, then signoff run on signoff/rb_opamp.toml and signoff/redbiquad.toml
 ```
 
-`make test` is what CI runs. signoff takes every core of the machine, and the whole target took CI_MINUTES minutes
-on 8 cores in CI's run of CI_COMMIT. `make signoff` runs the two sign-off configurations alone and records the
-revision that it ran in build/signoff/revision.
+`make test` is what CI runs. pytest takes about a minute on one core, and signoff takes every core of the machine:
+the whole of CI (.ci/run, with its installs, `make build` and `make test`) took 20 minutes (1204 s) on 8 cores in
+its run of commit afa6744. `make signoff` runs the two sign-off configurations alone and records the revision that
+it ran in build/signoff/revision.
 
 `make sim` prints the trim codes, the offsets before and after trim, and the step response as a table, and writes
 a plot to build/sim/. CORNER is tt, ss, ff, sf or fs, RC is typical, high or low (by default high at ss, low at
