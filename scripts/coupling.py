@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from fold_extracted import FoldError, logical_lines, spice_number, split_instance
+from fold_extracted import FoldError, capacitor_farads, logical_lines, split_instance
 
 PAIRS = ("inn-x", "inp-y", "inn-y", "inp-x", "inn-inp", "x-y", "inn-vss", "inp-vss", "x-vss", "y-vss")
 
@@ -37,12 +37,10 @@ def couplings(text):
         elif not inside:
             raise CouplingError(f"{where}: {words[0]} outside the subcircuit")
         elif head[0] == "c":
-            if len(words) != 4:
-                raise CouplingError(f"{where}: capacitor {words[0]} is not 'name node node value'")
             try:
-                value = spice_number(words[3])
-            except ValueError:
-                raise CouplingError(f"{where}: capacitor {words[0]} has a bad value {words[3]!r}") from None
+                value = capacitor_farads(words)
+            except FoldError as error:
+                raise CouplingError(f"{where}: {error}") from None
             ends = frozenset(words[1:3])
             nets.update(ends)
             if len(ends) == 2:

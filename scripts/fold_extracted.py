@@ -62,6 +62,16 @@ def split_instance(words):
     return nodes[:-1], nodes[-1], parameters
 
 
+def capacitor_farads(words):
+    """The value in F of a capacitor line 'name node node value', split into words."""
+    if len(words) != 4:
+        raise FoldError(f"capacitor {words[0]} is not 'name node node value'")
+    try:
+        return spice_number(words[3])
+    except ValueError:
+        raise FoldError(f"capacitor {words[0]} has a bad value {words[3]!r}") from None
+
+
 class Transistor:
     def __init__(self, name, nodes, model, parameters, raw):
         self.name = name
@@ -182,14 +192,8 @@ def fold_netlist(text):
             names.add(head)
 
             if letter == "c":
-                if len(words) != 4:
-                    raise FoldError(f"capacitor {words[0]} is not 'name node node value'")
-                try:
-                    farads = spice_number(words[3])
-                except ValueError:
-                    raise FoldError(f"capacitor {words[0]} has a bad value {words[3]!r}") from None
                 figures["capacitors"] += 1
-                figures["farads"] += farads
+                figures["farads"] += capacitor_farads(words)
                 entries.append(line["raw"])
                 continue
             if letter == "r":
