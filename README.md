@@ -29,9 +29,9 @@ it names, `signoff run signoff/rb_opamp.toml` and `signoff run signoff/redbiquad
 The op-amps are simulated from their extracted layout (capacitance only, folded into kit devices with m and
 mult), and every other block from its schematic with junction areas and estimated wire loads. The corners are the
 specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and
-capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The rows named in the specification keep its
-limits, and the project's own rows (the blocks' benches, the unity-gain reset and the sleep mode) take the
-specification's limits for the same figures.
+capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The rows of the specification keep its limits. The
+project adds rows of its own for the blocks' benches, the unity-gain reset and the sleep mode, and those of the
+reset and the sleep mode take the specification's limits for the same figures.
 
 Every row is met except the stretch row output_noise, which gates nothing and which the noise estimate misses by
 about four times: the op-amps' flicker noise and their sampled wideband noise reach the output with the
@@ -53,8 +53,8 @@ crossings of the specification's ranges). Both are in doc/records/ with the nume
 
 The plot is written by `make sim` at tt (1.8 V, 27 C, op-amps extracted) and copied here, with the step error of
 that run in its title. The upper panel has the transistor samples with the ideal Butterworth drawn over them, and
-the lower one the transistors minus the Butterworth. Most of the step error is the loop's own departure from the bilinear Butterworth, which ideal
-capacitors and op-amps show too (design notes, section Filter).
+the lower one the transistors minus the Butterworth. Most of the step error is the loop's own departure from the
+bilinear Butterworth, which ideal capacitors and op-amps show too (design notes, section Filter).
 
 ## Modes
 
