@@ -30,8 +30,9 @@ The op-amps are simulated from their extracted layout (capacitance only, folded 
 mult), and every other block from its schematic with junction areas and estimated wire loads. The corners are the
 specification's: tt is typical at 1.8 V and 27 C, ss_cold slow at 1.62 V and 0 C with high resistors and
 capacitors, and ff_hot fast at 1.98 V and 70 C with low ones. The rows of the specification keep its limits. The
-project adds rows of its own for the blocks' benches, the unity-gain reset and the sleep mode, and those of the
-reset and the sleep mode take the specification's limits for the same figures.
+project adds rows of its own for the blocks' benches, the unity-gain reset and the 40 Hz sleep mode, which the
+specification leaves to a later release. The reset's rows and the sleep mode's take the specification's limits
+for the same figures, except power in sleep mode, which the project holds to 2 uW at tt.
 
 Every row is met except the stretch row output_noise, which gates nothing and which the noise estimate misses by
 about four times: the op-amps' flicker noise and their sampled wideband noise reach the output with the
