@@ -129,7 +129,7 @@ vlnggen and Verilator, and the layout (`make layout`). Both first check that PDK
 Magic files, and stop with a message that names PDK_ROOT and the missing file if it does not. `make layout-png` redraws the layout plot, and
 `make datasheet` writes doc/datasheet.md with its step and frequency-response plots from the last `make signoff`
 and the records. The sleep mode has a bench of its own, which runs the filter through both mode changes: `make sim
-SLEEP=1` runs it at the given corner (about 9 minutes at tt), prints the recalibration time and the offsets of
+SLEEP=1` runs it at the given corner (7.5 minutes at tt on one thread), prints the recalibration time and the offsets of
 each change, the power in sleep mode and the step against the 40 Hz Butterworth, and plots the step. `make model
 SLEEP=1` runs the model bench's sleep corner alone and plots the 40 Hz response. Under signoff the op-amp benches
 and the trim bench take the parameter sleep (`--at sleep=1`).
