@@ -470,7 +470,9 @@ n of 1.43 would give to keep gm6 at ten times gm1. With 500 nA the phase margin 
 The trim DAC steers 63 identical units (W/L = 2/9, 18 um2, about 0.19 nA each at tt) between the two mirror nodes,
 bit k being 2^k units. Its bias diode is 20 of the same unit, fed from one vbn unit through a 6:2 pfet mirror, so
 Iu is about iref/500 and every unit sits in the same model bin at every corner. One code step is 2 Iu/gm1, 0.30 mV at
-tt, and the range is about +-9.4 mV. A higher code lowers the output. The rounding unit adds one unit on the other
+tt, and the range is about +-9.4 mV. Because gm1 is Id/(n UT), the step follows absolute temperature while the
+threshold mismatch that it cancels hardly moves, so the residual holds only at the supply and temperature of the
+search that found the code. A higher code lowers the output. The rounding unit adds one unit on the other
 side (half a step) during each open-loop test.
 
 In the schematic each group of identical units (a bit, the diode, the mirror halves, the tail and the second-stage

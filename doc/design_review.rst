@@ -289,3 +289,7 @@ documents, and tried as a new user would meet it. The cases below held for that 
      - Each now says what it read and what is wrong, or names the corner, the figure's meaning and netgen's
        verdict.
      - tests/test_step_error.py, tests/test_makefile.py, tests/test_model_bench.py, tests/test_lvs_result.py.
+   * - No document said that a code found at 0 C and held at 70 C can leave more than 0.6 mV.
+     - minor
+     - The datasheet and the design notes now say so.
+     - None. Every bench searches and reads at one corner.

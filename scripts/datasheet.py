@@ -348,6 +348,11 @@ def document(rows, values, status, verdicts, figures, record, pending, made):
         "the figure comes from. Rows with samples take the worst of their fixed-seed mismatch samples at tt. "
         "Stretch rows are printed and gate nothing.", ""]
     lines += results_table(rows, values, status)
+    lines += [
+        "", "Each offset and trim residual row is read after a search at the same corner. The trim holds at the "
+        "supply and temperature of the search that found it: one code step follows absolute temperature while the "
+        "offset that it cancels does not, so a code found at 0 C and held to 70 C can leave more than the rows' "
+        "limit. Pulling rst_n low and releasing it runs the search again at the new conditions."]
     lines += modes_table(values)
     lines += ["", "## Open items", ""]
     if pending:

@@ -101,6 +101,8 @@ Each figure is the sign-off run's, at its three corners: tt (typical, 1.8 V, 27 
 | latch_decision (ns) | at most 100 | 9.039 | 12.75 | 7.497 | met | schematic |
 | run_excursion (mV) | at most 5 | 0.6671 | 0.1619 | 0.8848 | met | transistors: whole filter with co-simulated logic, op-amps extracted |
 
+Each offset and trim residual row is read after a search at the same corner. The trim holds at the supply and temperature of the search that found it: one code step follows absolute temperature while the offset that it cancels does not, so a code found at 0 C and held to 70 C can leave more than the rows' limit. Pulling rst_n low and releasing it runs the search again at the new conditions.
+
 ## Modes
 
 | | 250 Hz mode (sleep low) | 40 Hz mode (sleep high) |
